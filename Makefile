@@ -1,0 +1,26 @@
+# omtic: `make cells` builds the library on the default template, `make test` verifies it.
+PY ?= python3
+TEMPLATE ?= t336
+
+.PHONY: install cells test clean
+
+# Python packages from PyPI (klayout, numpy, scipy, matplotlib, jinja2, liberty-parser, pytest, pyyaml)
+# and the project itself. The EDA tools (klayout, magic, netgen, ngspice, openroad, iverilog) and the
+# kit under $PDK_ROOT are used where they lie.
+install:
+	@mkdir -p build
+	@t0=$$(date +%s); \
+	$(PY) -m pip install -q --disable-pip-version-check -e . 2>&1 | grep -v -i "warning: running pip as" || true; \
+	$(PY) -c "import klayout.db, numpy, scipy, matplotlib, jinja2, liberty, yaml, pytest" && \
+	for t in klayout iverilog; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done; \
+	echo "stage install: $$(( $$(date +%s) - t0 )) s"
+
+cells: install
+	@t0=$$(date +%s); omtic cells --template $(TEMPLATE); echo "stage cells: $$(( $$(date +%s) - t0 )) s"
+
+test: install
+	@t0=$$(date +%s); $(PY) -m pytest -v --durations=0 tests; rc=$$?; \
+	echo "stage test: $$(( $$(date +%s) - t0 )) s"; exit $$rc
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+* fill_1: rails and wells only.
+.SUBCKT fill_1 VDD VSS
+.ENDS

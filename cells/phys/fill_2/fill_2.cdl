@@ -1,0 +1,3 @@
+* fill_2: rails and wells only.
+.SUBCKT fill_2 VDD VSS
+.ENDS

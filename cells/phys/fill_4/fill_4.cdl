@@ -1,0 +1,3 @@
+* fill_4: rails and wells only.
+.SUBCKT fill_4 VDD VSS
+.ENDS

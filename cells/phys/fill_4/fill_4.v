@@ -1,0 +1,8 @@
+`timescale 1ns/10ps
+`celldefine
+(* lef_class = "CORE SPACER" *) module fill_4 ();
+
+  specify
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,8 @@
+`timescale 1ns/10ps
+`celldefine
+(* lef_class = "CORE WELLTAP" *) module tap ();
+
+  specify
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,9 @@
+# Build cells into one GDS, printing each cell's build time:
+#   klayout -zz -r macros/build.rb -rd template=T.json -rd cells=a.rb,b.rb -rd out=X.gds
+load File.join(__dir__, 'omtic.rb')
+$cells.split(',').each do |f|
+  t0 = Time.now
+  load f
+  puts format('built %s %.3f', File.basename(f, '.rb'), Time.now - t0)
+end
+Omtic.layout.write($out)

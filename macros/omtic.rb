@@ -1,0 +1,267 @@
+# omtic layout library: the template's rails, wells, devices, contacts and pins.
+# Template numbers come from template.yml (passed as JSON in $template by the driver),
+# rule values from the kit's DRC deck (sg13g2_tech_default.json). Lengths are in um.
+require 'json'
+
+module Omtic
+  T = JSON.parse(File.read($template))
+  R = JSON.parse(File.read(T['rules_file']))['drc_rules']
+  DBU = 0.001
+  GRID = R['grid']
+
+  # Kit layer names and GDS numbers (libs.tech/klayout/tech/sg13g2.map)
+  LAYERS = {
+    'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0],
+    'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
+    'pSD' => [14, 0], 'NWell' => [31, 0], 'prBoundary' => [189, 4]
+  }.freeze
+
+  def self.layout
+    @layout ||= begin
+      ly = RBA::Layout.new
+      ly.dbu = DBU
+      ly
+    end
+  end
+
+  def self.layer(name)
+    l, d = LAYERS.fetch(name)
+    layout.layer(l, d)
+  end
+
+  # Derived device pitches (all from kit rules)
+  CNT = R['Cnt_a']
+  SD_HALF = CNT / 2 + R['Cnt_c']                   # contact centre to Activ end
+  SD_TO_GATE = CNT / 2 + R['Cnt_f'] + R['Gat_a'] / 2 # contact column to gate centre
+  STRIP_GAP = 2 * SD_HALF + R['Act_b']             # last column of a strip to first of the next
+  FIRST_COL = T['edge']['activ'] + SD_HALF          # first contact column in a cell
+
+  def self.site_x(i) = T['tracks']['x']['offset'] + i * T['tracks']['x']['pitch']
+  def self.track_y(j) = T['tracks']['y']['offset'] + j * T['tracks']['y']['pitch']
+
+  class Cell
+    attr_reader :w, :h, :name
+
+    def initialize(name, sites)
+      @name = name
+      @cell = Omtic.layout.create_cell(name)
+      @w = sites * T['site']['width']
+      @h = T['height']
+      @pins = {}
+    end
+
+    def um(v)
+      d = (v / DBU).round
+      g = (GRID / DBU).round
+      raise "#{@name}: #{v} is off the #{GRID} um grid" unless (d % g).zero?
+      d
+    end
+
+    def rect(layer, x1, y1, x2, y2)
+      x1, x2 = [x1, x2].minmax
+      y1, y2 = [y1, y2].minmax
+      @cell.shapes(Omtic.layer(layer)).insert(RBA::Box.new(um(x1), um(y1), um(x2), um(y2)))
+    end
+
+    def m1(x1, y1, x2, y2) = rect('Metal1', x1, y1, x2, y2)
+    def poly(x1, y1, x2, y2) = rect('GatPoly', x1, y1, x2, y2)
+
+    # Horizontal / vertical wires of a layer's minimum width centred on a line
+    def m1_h(x1, x2, y, w = R['M1_a']) = m1(x1, y - w / 2, x2, y + w / 2)
+    def m1_v(x, y1, y2, w = R['M1_a']) = m1(x - w / 2, y1, x + w / 2, y2)
+    def poly_h(x1, x2, y, w = R['Gat_a']) = poly(x1, y - w / 2, x2, y + w / 2)
+
+    # Metal1 path of minimum width through points, square ends (no width notch at the bends)
+    def m1_path(*pts, w: R['M1_a'])
+      h = w / 2
+      pts.each_cons(2) do |(x1, y1), (x2, y2)|
+        m1([x1, x2].min - h, [y1, y2].min - h, [x1, x2].max + h, [y1, y2].max + h)
+      end
+    end
+
+    def cont(x, y) = rect('Cont', x - CNT / 2, y - CNT / 2, x + CNT / 2, y + CNT / 2)
+
+    # prBoundary, VSS/VDD rails centred on the edges, NWell and pSD above well_y
+    def frame(nwell: true, psd: true)
+      rect('prBoundary', 0, 0, @w, @h)
+      rw = T['rails']['width']
+      m1(0, -rw / 2, @w, rw / 2)
+      m1(0, @h - rw / 2, @w, @h + rw / 2)
+      label(T['rails']['vss'], @w / 2, 0)
+      label(T['rails']['vdd'], @w / 2, @h)
+      @pins[T['rails']['vss']] = [@w / 2, 0]
+      @pins[T['rails']['vdd']] = [@w / 2, @h]
+      nw = T['nwell']
+      rect('NWell', -nw['overhang'], T['well_y'], @w + nw['overhang'], nw['top']) if nwell
+      ps = T['psd']
+      rect('pSD', -ps['overhang'], T['well_y'], @w + ps['overhang'], ps['top']) if psd
+    end
+
+    def label(text, x, y)
+      @cell.shapes(Omtic.layer('Metal1.text')).insert(RBA::Text.new(text, um(x), um(y)))
+    end
+
+    # Contacts along a column between lo and hi (edges of the contact area), centred
+    def cont_column(x, lo, hi)
+      pitch = CNT + R['Cnt_b']
+      n = ((hi - lo - CNT) / pitch + 1e-9).floor + 1
+      raise "#{@name}: no room for a contact at x=#{x}" if n < 1
+      y0 = (lo + hi) / 2 - (n - 1) * pitch / 2
+      ys = (0...n).map { |i| snap(y0 + i * pitch) }
+      ys.each { |y| cont(x, y) }
+      [ys.first - CNT / 2 - R['M1_c1'], ys.last + CNT / 2 + R['M1_c1']]
+    end
+
+    def gate_y = T['well_y']
+    def site_x(i) = Omtic.site_x(i)
+
+    def snap_up(v) = ((v / GRID).ceil * GRID).round(4)
+
+    def snap(v) = ((v / GRID).round * GRID).round(4)
+
+    # Poly pad with one contact and its Metal1 (Cnt.d, M1.c1 endcap along x)
+    def gate_contact(x, y)
+      e = CNT / 2 + R['Cnt_d']
+      poly(x - e, y - e, x + e, y + e)
+      cont(x, y)
+      m1(x - CNT / 2 - R['M1_c1'], y - CNT / 2, x + CNT / 2 + R['M1_c1'], y + CNT / 2)
+    end
+
+    # Gate contact at (x, y) joined to the gate(s) up to gate_x by a poly bar as tall as the
+    # pad, so no notch narrower than Gat.b opens between pad and gate
+    def gate_tap(x, gate_x, y)
+      g = R['Gat_a'] / 2
+      poly_h([x, gate_x - g].min, [x, gate_x + g].max, y, CNT + 2 * R['Cnt_d'])
+      gate_contact(x, y)
+    end
+
+    # One row of MOS devices sharing diffusion:
+    #   [:sd, nmos_net, pmos_net]  a contacted source/drain column (nil: no contact on that side)
+    #   [:g, wn, wp]               a gate (poly over both devices)
+    #   [:g, wn, wp, opts]         opts: split: separate NMOS and PMOS gates (Gat.c endcaps on
+    #                              each); l: gate length (default Gat.a)
+    # NMOS actives sit on nmos.y0, PMOS actives hang from pmos.y1. Rail nets drop Metal1 to
+    # their rail; a column with the same non-rail net on both sides is joined through the middle.
+    # Returns the x of every item.
+    def mos_row(x0, items)
+      len = ->(it) { it[0] == :g ? (it[3] || {}).fetch(:l, R['Gat_a']) : CNT }
+      xs = []
+      x = x0
+      items.each_with_index do |it, i|
+        x += (len[items[i - 1]] + len[it]) / 2 + R['Cnt_f'] if i.positive? # Cnt.f
+        xs << snap(x)
+      end
+      n0 = T['nmos']['y0']
+      p1 = T['pmos']['y1']
+      vss = T['rails']['vss']
+      vdd = T['rails']['vdd']
+      items.each_with_index do |it, i|
+        next unless it[0] == :g
+        _, wn, wp, opts = it
+        split = (opts || {})[:split]
+        raise "#{@name}: nmos w #{wn} > #{T['nmos']['wmax']}" if wn > T['nmos']['wmax'] + 1e-9
+        raise "#{@name}: pmos w #{wp} > #{T['pmos']['wmax']}" if wp > T['pmos']['wmax'] + 1e-9
+        xl = xs[i - 1] - SD_HALF
+        xr = xs[i + 1] + SD_HALF
+        rect('Activ', xl, n0, xr, n0 + wn)
+        rect('Activ', xl, p1 - wp, xr, p1)
+        g = len[it] / 2
+        if split
+          poly(xs[i] - g, n0 - R['Gat_c'], xs[i] + g, n0 + wn + R['Gat_c'])
+          poly(xs[i] - g, p1 - wp - R['Gat_c'], xs[i] + g, p1 + R['Gat_c'])
+        else
+          poly(xs[i] - g, n0 - R['Gat_c'], xs[i] + g, p1 + R['Gat_c'])
+        end
+      end
+      items.each_with_index do |it, i|
+        next unless it[0] == :sd
+        _, nn, pn = it
+        gates = [items[i - 1], items[i + 1]].compact.select { |g| g[0] == :g }
+        wn = gates.map { |g| g[1] }.min
+        wp = gates.map { |g| g[2] }.min
+        nm = nn && cont_column(xs[i], n0 + R['Cnt_c'], n0 + wn - R['Cnt_c'])
+        pm = pn && cont_column(xs[i], p1 - wp + R['Cnt_c'], p1 - R['Cnt_c'])
+        if nm
+          nm[0] = 0 if nn == vss
+          m1_v(xs[i], *nm)
+        end
+        if pm
+          pm[1] = @h if pn == vdd
+          m1_v(xs[i], *pm)
+        end
+        m1_v(xs[i], nm[0], pm[1]) if nm && pm && nn == pn && ![vss, vdd].include?(nn)
+      end
+      xs
+    end
+
+    # Static inverter of n fingers: rail | g | out | g | rail ...; its gates are joined by a poly
+    # bar on the well_y track that ends in a contact at contact_x (left of the first gate).
+    # Returns the x of the output columns and of the last column.
+    def inverter(x0, fingers:, wn:, wp:, contact_x:)
+      vss = T['rails']['vss']
+      vdd = T['rails']['vdd']
+      items = [[:sd, vss, vdd]]
+      fingers.times do |f|
+        items << [:g, wn, wp]
+        items << (f.even? ? [:sd, :out, :out] : [:sd, vss, vdd])
+      end
+      xs = mos_row(x0, items)
+      y = T['well_y']
+      gates = xs.each_index.select { |i| items[i][0] == :g }.map { |i| xs[i] }
+      outs = xs.each_index.select { |i| items[i][1] == :out }.map { |i| xs[i] }
+      gate_tap(contact_x, gates.last, y)
+      m1_h(outs.first, outs.last, y) if outs.size > 1
+      { outs: outs, last: xs.last, gates: gates }
+    end
+
+    # A pin: a Via1 landing (V1.c on the sides, V1.c1 at the ends) on a Metal2 track x and a
+    # Metal1 track y, with its label. The pin shape is the Metal1 it lands on (see finish).
+    def pin(name, x, y)
+      ox = T['tracks']['x']
+      oy = T['tracks']['y']
+      [[x, ox], [y, oy]].each do |v, t|
+        k = (v - t['offset']) / t['pitch']
+        raise "#{@name}: pin #{name} at #{x},#{y} is off the track grid" unless (k - k.round).abs < 1e-6
+      end
+      hx = R['V1_a'] / 2 + R['V1_c']
+      hy = R['V1_a'] / 2 + R['V1_c1']
+      hy = snap_up(R['M1_d'] / (4 * hx)) if 4 * hx * hy < R['M1_d'] # M1.d: a lone landing is too small
+      m1(x - hx, y - hy, x + hx, y + hy)
+      label(name, x, y)
+      @pins[name] = [x, y]
+    end
+
+    # Pin at the site centre nearest to column x, joined to it along track y
+    def pin_near(name, x, y)
+      k = ((x - T['tracks']['x']['offset']) / T['tracks']['x']['pitch']).round
+      sx = Omtic.site_x(k)
+      m1_h([x, sx].min, [x, sx].max, y) if (sx - x).abs > 1e-9
+      pin(name, sx, y)
+    end
+
+    # Pin shapes: each pin's merged Metal1 polygon that holds its label.
+    def finish
+      li = Omtic.layer('Metal1')
+      merged = RBA::Region.new(@cell.begin_shapes_rec(li)).merged
+      bnd = RBA::Box.new(0, 0, um(@w), um(@h))
+      act = RBA::Region.new(@cell.begin_shapes_rec(Omtic.layer('Activ')))
+      e = um(T['edge']['activ'])
+      unless act.is_empty? || bnd.enlarged(-e, 0).contains?(act.bbox.p1) && bnd.enlarged(-e, 0).contains?(act.bbox.p2)
+        raise "#{@name}: Activ closer than edge.activ to the cell edge"
+      end
+      @pins.each do |name, (x, y)|
+        pt = RBA::Point.new(um(x), um(y))
+        poly = merged.each.find { |p| p.inside?(pt) }
+        raise "#{@name}: pin #{name} label is on no Metal1" unless poly
+        @cell.shapes(Omtic.layer('Metal1.pin')).insert(poly)
+      end
+      @cell
+    end
+  end
+
+  def self.cell(name, sites)
+    c = Cell.new(name, sites)
+    yield c
+    c.finish
+  end
+end

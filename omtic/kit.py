@@ -1,0 +1,98 @@
+"""The SG13G2 kit: paths, and wrappers round its DRC and LVS runners."""
+import json
+import os
+import re
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from functools import lru_cache
+from pathlib import Path
+
+from . import OmticError
+
+
+def root() -> Path:
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise OmticError("PDK_ROOT is not set (it must hold ihp-sg13g2)")
+    k = Path(pdk) / "ihp-sg13g2"
+    if not (k / "libs.tech").is_dir():
+        raise OmticError(f"no ihp-sg13g2 kit under PDK_ROOT={pdk}")
+    return k
+
+
+def klayout_tech() -> Path:
+    return root() / "libs.tech" / "klayout" / "tech"
+
+
+def rules_file() -> Path:
+    return klayout_tech() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+
+
+@lru_cache(maxsize=None)
+def rules() -> dict:
+    return json.loads(rules_file().read_text())["drc_rules"]
+
+
+def stdcell_gds() -> Path:
+    return root() / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+
+
+def stdcell_lef() -> Path:
+    return root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+
+
+def python() -> str:
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        raise OmticError("PYTHON_EXE is not set (the Python that runs the kit's run_drc.py)")
+    return exe
+
+
+def count_lyrdb(path: Path) -> dict:
+    """Items per category in a KLayout report database."""
+    if not path.is_file():
+        raise OmticError(f"DRC wrote no report {path}")
+    tree = ET.parse(path)
+    counts = {}
+    for item in tree.getroot().iter("item"):
+        cat = item.findtext("category", "").strip("'\"")
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def fresh(run_dir: Path):
+    """An empty run directory: no result of an earlier run is read as this one's."""
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+
+
+def drc(gds: Path, top: str, run_dir: Path, mode: str = "deep") -> dict:
+    """Kit DRC without density (the cell-level check), extra rules on. Returns items per rule."""
+    fresh(run_dir)
+    cmd = [python(), str(klayout_tech() / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", "--no_density", f"--run_mode={mode}"]
+    res = subprocess.run(cmd, capture_output=True, text=True)
+    (run_dir / "drc.log").write_text(res.stdout + res.stderr)
+    reports = list(run_dir.glob(f"*{top}*full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
+    if not reports:
+        raise OmticError(f"kit DRC wrote no report for {top} (exit {res.returncode}); see {run_dir}/drc.log")
+    counts = count_lyrdb(reports[0])
+    if res.returncode not in (0, 1) or (res.returncode == 1 and not counts):
+        raise OmticError(f"kit DRC failed on {top} (exit {res.returncode}); see {run_dir}/drc.log")
+    return counts
+
+
+def lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> bool:
+    """Kit KLayout LVS. The runner exits 0 on a mismatch, so its summary's Status decides
+    (it also reads old logs in its run_dir, which is therefore emptied first)."""
+    fresh(run_dir)
+    cmd = [python(), str(klayout_tech() / "lvs" / "run_lvs.py"), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", f"--run_dir={run_dir}"]
+    res = subprocess.run(cmd, capture_output=True, text=True)
+    log = res.stdout + res.stderr
+    (run_dir / "lvs.log").write_text(log)
+    status = re.findall(r"\|\s*Status\s*\|\s*(PASS|FAIL)\s*\|", log)
+    if status and ("Netlists match" in log) == (status[-1] == "PASS"):
+        return status[-1] == "PASS"
+    raise OmticError(f"kit LVS gave no verdict for {top} (exit {res.returncode}); see {run_dir}/lvs.log")

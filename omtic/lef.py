@@ -1,0 +1,128 @@
+"""LEF views from the built GDS: SITE, one MACRO a cell with pins from the Metal1 pin shapes."""
+import re
+
+import klayout.db as db
+
+from .template import Template
+
+M1, M1_PIN, M1_TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
+
+
+def _um(v: int, dbu: float) -> str:
+    return f"{v * dbu:.3f}".rstrip("0").rstrip(".")
+
+
+def _rects(region: db.Region, dbu: float) -> list:
+    out = []
+    for poly in region.merged().each():
+        for sp in poly.decompose_trapezoids(0):
+            b = sp.bbox()
+            if sp.num_points() != 4 or sp.area() != b.area():
+                raise ValueError(f"non-Manhattan Metal1 at {b}")
+            out.append(tuple(_um(v, dbu) for v in (b.left, b.bottom, b.right, b.top)))
+    return sorted(out)
+
+
+def _layer(cell: db.Cell, lt) -> db.Region:
+    li = cell.layout().find_layer(*lt)
+    return db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+
+
+def labels(cell: db.Cell) -> list:
+    """(text, Region of one dbu round the text's origin) for each Metal1 label."""
+    li = cell.layout().find_layer(*M1_TEXT)
+    if li is None:
+        return []
+    out = []
+    for s in cell.shapes(li).each():
+        if s.is_text():
+            p = s.text.trans.disp
+            out.append((s.text.string, db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))))
+    return out
+
+
+def on_label(layer: db.Region, cell: db.Cell, name: str) -> db.Region:
+    """The polygons of layer under the labels called name."""
+    hit = db.Region()
+    for text, spot in labels(cell):
+        if text == name:
+            hit.insert(layer.interacting(spot))
+    return hit
+
+
+def pins(cell: db.Cell) -> dict:
+    """Pin name -> Region of its pin shapes (8/2 polygons holding an 8/25 label)."""
+    shapes = _layer(cell, M1_PIN)
+    return {name: on_label(shapes, cell, name) for name in {t for t, _ in labels(cell)}}
+
+
+def macro(tpl: Template, cell: db.Cell, cls: str, directions: dict) -> str:
+    ly = cell.layout()
+    dbu = ly.dbu
+    bnd = _layer(cell, BOUNDARY).bbox()
+    rails = tpl["rails"]
+    lines = [f"MACRO {cell.name}", f"  CLASS {cls} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {cell.name} 0 0 ;",
+             f"  SIZE {_um(bnd.width(), dbu)} BY {_um(bnd.height(), dbu)} ;", "  SYMMETRY X Y ;",
+             f"  SITE {tpl['site']['name']} ;"]
+    pin_map = pins(cell)
+    for name in sorted(pin_map, key=lambda n: (n in (rails["vdd"], rails["vss"]), n)):
+        lines.append(f"  PIN {name}")
+        if name == rails["vdd"] or name == rails["vss"]:
+            use = "POWER" if name == rails["vdd"] else "GROUND"
+            lines += ["    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;"]
+        else:
+            lines += [f"    DIRECTION {directions.get(name, 'inout').upper()} ;", "    USE SIGNAL ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {' '.join(r)} ;" for r in _rects(pin_map[name], dbu)]
+        lines += ["    END", f"  END {name}"]
+    obs = _layer(cell, M1) - _layer(cell, M1_PIN)
+    if not obs.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [f"      RECT {' '.join(r)} ;" for r in _rects(obs, dbu)]
+        lines += ["  END"]
+    lines.append(f"END {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def library(tpl: Template, ly: db.Layout, cells: list) -> str:
+    s = tpl["site"]
+    head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+            f"SITE {s['name']}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+            f"  SIZE {s['width']} BY {tpl.height} ;", f"END {s['name']}", ""]
+    body = [macro(tpl, ly.cell(c.name), c.lef_class(), c.directions()) for c in cells]
+    return "\n".join(head) + "\n".join(body) + "\nEND LIBRARY\n"
+
+
+def tracks(tpl: Template) -> str:
+    t = tpl["tracks"]
+    return "".join(f"make_tracks {layer} -x_offset {t['x']['offset']} -x_pitch {t['x']['pitch']}"
+                   f" -y_offset {t['y']['offset']} -y_pitch {t['y']['pitch']}\n" for layer in t["layers"])
+
+
+def parse_pins(lef: str) -> dict:
+    """(macro, pin) -> list of (x1, y1, x2, y2) from a LEF text."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1$", lef, re.M | re.S):
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", m.group(2), re.M | re.S):
+            out[(m.group(1), p.group(1))] = [tuple(float(v) for v in r.split())
+                                            for r in re.findall(r"RECT ([-\d. ]+) ;", p.group(2))]
+    return out
+
+
+def check(lef: str, ly: db.Layout) -> list:
+    """Every LEF pin rectangle must lie on a Metal1 shape of the GDS that carries that pin's label."""
+    bad = []
+    dbu = ly.dbu
+    for (cname, pname), rects in parse_pins(lef).items():
+        cell = ly.cell(cname)
+        if cell is None:
+            bad.append(f"{cname}: not in the GDS")
+            continue
+        labelled = on_label(_layer(cell, M1).merged(), cell, pname)
+        if not rects:
+            bad.append(f"{cname}/{pname}: no RECT")
+        for r in rects:
+            box = db.Region(db.Box(*(int(round(v / dbu)) for v in r)))
+            if labelled.is_empty() or not (box - labelled).is_empty():
+                bad.append(f"{cname}/{pname}: RECT {' '.join(map(str, r))} is not on Metal1 labelled {pname}")
+    return bad

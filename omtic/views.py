@@ -1,0 +1,73 @@
+"""Committed views written by `omtic cells`: LEF with SITE, tracks, tap pitch, area table."""
+import os
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from . import ROOT, kit, lef
+from .template import Template
+from .verify import tap_pitch
+
+VIEWS = ROOT / "views"
+
+
+def kit_sizes() -> dict:
+    """Kit cell name -> (width, height) from the kit's LEF."""
+    text = kit.stdcell_lef().read_text()
+    return {m.group(1): (float(m.group(2)), float(m.group(3)))
+            for m in re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)}
+
+
+def area_table(tpl: Template, ly: db.Layout, cells: list) -> str:
+    ks = kit_sizes()
+    goal = tpl.height / next(iter(ks.values()))[1]
+    rows = [f"# {tpl.library}: cell area beside the nearest kit cell",
+            "", f"Goal: at most {goal:.2f} of the kit cell's area (the height ratio {tpl.height} / "
+            f"{next(iter(ks.values()))[1]}, at equal width).", "",
+            "| cell | W x H (um) | area (um2) | kit cell | kit W x H | kit area | ratio |",
+            "|---|---|---|---|---|---|---|"]
+    peers = tpl["kit_peers"]
+    for c in cells:
+        b = ly.cell(c.name).bbox_per_layer(ly.find_layer(189, 4))
+        w, h = b.width() * ly.dbu, b.height() * ly.dbu
+        peer = peers.get(c.name)
+        if peer in ks:
+            kw, kh = ks[peer]
+            ratio = w * h / (kw * kh)
+            rows.append(f"| {c.name} | {w:.2f} x {h:.2f} | {w * h:.2f} | {peer} | {kw:.2f} x {kh:.2f} | "
+                        f"{kw * kh:.2f} | {ratio:.2f}{'' if ratio <= goal + 1e-9 else ' (over goal)'} |")
+        else:
+            rows.append(f"| {c.name} | {w:.2f} x {h:.2f} | {w * h:.2f} | none in the kit | | | |")
+    return "\n".join(rows) + "\n"
+
+
+def render(tpl: Template, gds: Path, cells: list) -> dict:
+    """File name -> text of every committed view of the library."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    tp = tap_pitch(tpl, ly)
+    return {
+        f"{tpl.library}.lef": lef.library(tpl, ly, cells),
+        f"{tpl.library}.tracks": lef.tracks(tpl),
+        f"{tpl.library}_tapcell.tcl": (f"# Tap pitch from {', '.join(tpl['tap']['ties'])} = {tp['rule_um']} um and the "
+                                        f"tap's tie inset {tp['tie_inset_um']} um\n"
+                                        f"set tap_cell {tpl['tap']['cell']}\nset tap_max_gap {tp['max_gap_um']}\n"),
+        f"{tpl.library}_area.md": area_table(tpl, ly, cells),
+    }
+
+
+def write(texts: dict, folder: Path = VIEWS):
+    """Write all views or none: each goes to a temporary file first, then all are renamed."""
+    folder.mkdir(parents=True, exist_ok=True)
+    tmps = []
+    try:
+        for name, text in texts.items():
+            tmp = folder / f".{name}.tmp"
+            tmp.write_text(text)
+            tmps.append((tmp, folder / name))
+        for tmp, final in tmps:
+            os.replace(tmp, final)
+    finally:
+        for tmp, _ in tmps:
+            tmp.unlink(missing_ok=True)

@@ -1,0 +1,58 @@
+"""Damaged copies built in build/test/faults/: each check must catch its fault."""
+import klayout.db as db
+
+from omtic import kit, lef, verify
+
+from conftest import OUT
+
+
+def damaged(gds, name, edit):
+    ly = db.Layout()
+    ly.read(str(gds))
+    edit(ly, ly.cell(name))
+    path = OUT / "faults" / f"{edit.__name__}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
+def m1_space_cut(ly, cell):
+    """Widen Y's Metal1 towards A until they are M1.b - 0.04 apart."""
+    p = lef.pins(cell)
+    a, y = p["A"].bbox(), p["Y"].bbox()
+    gap = int(round((kit.rules()["M1_b"] - 0.04) / ly.dbu))
+    mid = (a.top + a.bottom) // 2
+    cell.shapes(ly.layer(8, 0)).insert(db.Box(a.right + gap, mid - 80, y.left, mid + 80))
+
+
+def gate_contact_removed(ly, cell):
+    """Delete the only contact of A (its poly contact)."""
+    a = lef.pins(cell)["A"]
+    shapes = cell.shapes(ly.layer(6, 0))
+    hit = [s for s in shapes.each() if (db.Region(s.polygon) - a).is_empty()]
+    assert len(hit) == 1
+    shapes.erase(hit[0])
+
+
+def labels_swapped(ly, cell):
+    """Input and output labels of the buffer exchanged."""
+    shapes = cell.shapes(ly.layer(8, 25))
+    texts = {s.text.string: s for s in shapes.each() if s.is_text()}
+    ta, tx = texts["A"].text, texts["X"].text
+    texts["A"].text = db.Text("A", tx.trans)
+    texts["X"].text = db.Text("X", ta.trans)
+
+
+def test_metal1_space_cut_fails_drc(tpl, gds):
+    bad = damaged(gds, "inv_1", m1_space_cut)
+    assert verify.drc(tpl, bad, ["inv_1"], OUT / "faults" / "drc_m1", arrays_too=False).get("M1.b", 0) >= 1
+
+
+def test_contact_removed_fails_lvs(tpl, lib, gds):
+    bad = damaged(gds, "inv_1", gate_contact_removed)
+    assert verify.lvs(tpl, bad, [lib["inv_1"]], lib, OUT / "faults" / "lvs_cont") == {"inv_1": False}
+
+
+def test_buffer_pins_swapped_fails_lvs(tpl, lib, gds):
+    bad = damaged(gds, "buf_2", labels_swapped)
+    assert verify.lvs(tpl, bad, [lib["buf_2"]], lib, OUT / "faults" / "lvs_swap") == {"buf_2": False}

@@ -1,0 +1,780 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE t336_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 3.36 ;
+END t336_site
+MACRO buf_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN buf_2 0 0 ;
+  SIZE 2.88 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 1.255 1.88 1.685 ;
+        RECT 1.72 0.4 1.88 1.255 ;
+        RECT 1.72 1.685 1.88 2.8 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 2.88 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+        RECT 1.21 2.2 1.37 3.18 ;
+        RECT 2.23 2.2 2.39 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 2.88 0.18 ;
+        RECT 0.19 0.18 0.35 0.72 ;
+        RECT 1.21 0.18 1.37 1 ;
+        RECT 2.23 0.18 2.39 1 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.46 0.86 1.39 ;
+      RECT 0.7 1.39 1.165 1.55 ;
+      RECT 0.7 1.55 0.86 2.96 ;
+  END
+END buf_2
+
+MACRO buf_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN buf_4 0 0 ;
+  SIZE 3.84 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 1.255 1.88 1.39 ;
+        RECT 1.575 1.39 2.9 1.55 ;
+        RECT 1.575 1.55 1.88 1.685 ;
+        RECT 1.72 0.4 1.88 1.255 ;
+        RECT 1.72 1.685 1.88 2.8 ;
+        RECT 2.74 0.4 2.9 1.39 ;
+        RECT 2.74 1.55 2.9 2.8 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 3.84 3.54 ;
+        RECT 0.19 2.2 0.35 3.18 ;
+        RECT 1.21 2.2 1.37 3.18 ;
+        RECT 2.23 2.2 2.39 3.18 ;
+        RECT 3.25 2.2 3.41 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0.19 0.18 0.35 1 ;
+        RECT 1.21 0.18 1.37 1 ;
+        RECT 2.23 0.18 2.39 1 ;
+        RECT 3.25 0.18 3.41 1 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.4 0.86 1.39 ;
+      RECT 0.7 1.39 1.165 1.55 ;
+      RECT 0.7 1.55 0.86 2.8 ;
+  END
+END buf_4
+
+MACRO clkbuf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN clkbuf_1 0 0 ;
+  SIZE 2.4 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 1.255 1.88 1.685 ;
+        RECT 1.72 0.51 1.88 1.255 ;
+        RECT 1.72 1.685 1.88 2.89 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 2.4 3.54 ;
+        RECT 0.19 2.29 0.35 3.18 ;
+        RECT 1.21 1.95 1.37 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 2.4 0.18 ;
+        RECT 0.19 0.18 0.35 0.69 ;
+        RECT 1.21 0.18 1.37 0.77 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.43 0.86 1.39 ;
+      RECT 0.7 1.39 1.165 1.55 ;
+      RECT 0.7 1.55 0.86 2.89 ;
+  END
+END clkbuf_1
+
+MACRO clkbuf_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN clkbuf_2 0 0 ;
+  SIZE 2.88 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 1.255 1.88 1.685 ;
+        RECT 1.72 0.51 1.88 1.255 ;
+        RECT 1.72 1.685 1.88 2.89 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 2.88 3.54 ;
+        RECT 0.19 2.29 0.35 3.18 ;
+        RECT 1.21 1.95 1.37 3.18 ;
+        RECT 2.23 1.95 2.39 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 2.88 0.18 ;
+        RECT 0.19 0.18 0.35 0.69 ;
+        RECT 1.21 0.18 1.37 0.77 ;
+        RECT 2.23 0.18 2.39 0.77 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.43 0.86 1.39 ;
+      RECT 0.7 1.39 1.165 1.55 ;
+      RECT 0.7 1.55 0.86 2.89 ;
+  END
+END clkbuf_2
+
+MACRO clkbuf_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN clkbuf_4 0 0 ;
+  SIZE 3.84 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 1.255 1.88 1.39 ;
+        RECT 1.575 1.39 2.9 1.55 ;
+        RECT 1.575 1.55 1.88 1.685 ;
+        RECT 1.72 0.51 1.88 1.255 ;
+        RECT 1.72 1.685 1.88 2.89 ;
+        RECT 2.74 0.51 2.9 1.39 ;
+        RECT 2.74 1.55 2.9 2.89 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 3.84 3.54 ;
+        RECT 0.19 1.95 0.35 3.18 ;
+        RECT 1.21 1.95 1.37 3.18 ;
+        RECT 2.23 1.95 2.39 3.18 ;
+        RECT 3.25 1.95 3.41 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0.19 0.18 0.35 0.77 ;
+        RECT 1.21 0.18 1.37 0.77 ;
+        RECT 2.23 0.18 2.39 0.77 ;
+        RECT 3.25 0.18 3.41 0.77 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.51 0.86 1.39 ;
+      RECT 0.7 1.39 1.165 1.55 ;
+      RECT 0.7 1.55 0.86 2.89 ;
+  END
+END clkbuf_4
+
+MACRO clkbuf_8
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN clkbuf_8 0 0 ;
+  SIZE 6.24 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.055 1.255 2.39 1.39 ;
+        RECT 2.055 1.39 5.45 1.55 ;
+        RECT 2.055 1.55 2.39 1.685 ;
+        RECT 2.23 0.51 2.39 1.255 ;
+        RECT 2.23 1.685 2.39 2.89 ;
+        RECT 3.25 0.51 3.41 1.39 ;
+        RECT 3.25 1.55 3.41 2.89 ;
+        RECT 4.27 0.51 4.43 1.39 ;
+        RECT 4.27 1.55 4.43 2.89 ;
+        RECT 5.29 0.51 5.45 1.39 ;
+        RECT 5.29 1.55 5.45 2.89 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 6.24 3.54 ;
+        RECT 0.19 1.95 0.35 3.18 ;
+        RECT 1.21 1.95 1.37 3.18 ;
+        RECT 1.72 1.95 1.88 3.18 ;
+        RECT 2.74 1.95 2.9 3.18 ;
+        RECT 3.76 1.95 3.92 3.18 ;
+        RECT 4.78 1.95 4.94 3.18 ;
+        RECT 5.8 1.95 5.96 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 6.24 0.18 ;
+        RECT 0.19 0.18 0.35 0.77 ;
+        RECT 1.21 0.18 1.37 0.77 ;
+        RECT 1.72 0.18 1.88 0.77 ;
+        RECT 2.74 0.18 2.9 0.77 ;
+        RECT 3.76 0.18 3.92 0.77 ;
+        RECT 4.78 0.18 4.94 0.77 ;
+        RECT 5.8 0.18 5.96 0.77 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.51 0.86 1.39 ;
+      RECT 0.7 1.39 1.675 1.55 ;
+      RECT 0.7 1.55 0.86 2.89 ;
+  END
+END clkbuf_8
+
+MACRO inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_1 0 0 ;
+  SIZE 1.44 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.255 0.86 1.685 ;
+        RECT 0.7 0.4 0.86 1.255 ;
+        RECT 0.7 1.685 0.86 2.8 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 1.44 3.54 ;
+        RECT 0.19 2.2 0.35 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 1.44 0.18 ;
+        RECT 0.19 0.18 0.35 1 ;
+    END
+  END VSS
+END inv_1
+
+MACRO inv_2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_2 0 0 ;
+  SIZE 1.92 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.255 0.86 1.685 ;
+        RECT 0.7 0.4 0.86 1.255 ;
+        RECT 0.7 1.685 0.86 2.8 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 1.92 3.54 ;
+        RECT 0.19 2.2 0.35 3.18 ;
+        RECT 1.21 2.2 1.37 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 1.92 0.18 ;
+        RECT 0.19 0.18 0.35 1 ;
+        RECT 1.21 0.18 1.37 1 ;
+    END
+  END VSS
+END inv_2
+
+MACRO inv_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_4 0 0 ;
+  SIZE 2.88 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.11 1.39 0.37 1.55 ;
+        RECT 0.135 1.255 0.345 1.39 ;
+        RECT 0.135 1.55 0.345 1.685 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 1.255 0.86 1.39 ;
+        RECT 0.615 1.39 1.88 1.55 ;
+        RECT 0.615 1.55 0.86 1.685 ;
+        RECT 0.7 0.4 0.86 1.255 ;
+        RECT 0.7 1.685 0.86 2.8 ;
+        RECT 1.72 0.4 1.88 1.39 ;
+        RECT 1.72 1.55 1.88 2.8 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 2.88 3.54 ;
+        RECT 0.19 2.2 0.35 3.18 ;
+        RECT 1.21 2.2 1.37 3.18 ;
+        RECT 2.23 2.2 2.39 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 2.88 0.18 ;
+        RECT 0.19 0.18 0.35 1 ;
+        RECT 1.21 0.18 1.37 1 ;
+        RECT 2.23 0.18 2.39 1 ;
+    END
+  END VSS
+END inv_4
+
+MACRO decap_4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN decap_4 0 0 ;
+  SIZE 1.92 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 1.92 3.54 ;
+        RECT 0.19 2.23 0.35 3.18 ;
+        RECT 0.53 1.125 0.79 1.285 ;
+        RECT 0.58 1.285 0.74 3.18 ;
+        RECT 1.57 2.23 1.73 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 1.92 0.18 ;
+        RECT 0.19 0.18 0.35 0.81 ;
+        RECT 1.13 1.78 1.39 1.94 ;
+        RECT 1.18 0.18 1.34 1.78 ;
+        RECT 1.57 0.18 1.73 0.81 ;
+    END
+  END VSS
+END decap_4
+
+MACRO fill_1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fill_1 0 0 ;
+  SIZE 0.48 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 0.48 3.54 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 0.48 0.18 ;
+    END
+  END VSS
+END fill_1
+
+MACRO fill_2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fill_2 0 0 ;
+  SIZE 0.96 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 0.96 3.54 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 0.96 0.18 ;
+    END
+  END VSS
+END fill_2
+
+MACRO fill_4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fill_4 0 0 ;
+  SIZE 1.92 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 1.92 3.54 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 1.92 0.18 ;
+    END
+  END VSS
+END fill_4
+
+MACRO tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN tap 0 0 ;
+  SIZE 0.96 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 0.96 3.54 ;
+        RECT 0.4 2.815 0.56 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 0.96 0.18 ;
+        RECT 0.4 0.18 0.56 0.625 ;
+    END
+  END VSS
+END tap
+
+MACRO tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN tiehi 0 0 ;
+  SIZE 1.44 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 2.515 0.86 2.945 ;
+        RECT 0.7 2.36 0.86 2.515 ;
+        RECT 0.7 2.945 0.86 2.96 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 1.44 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 1.44 0.18 ;
+        RECT 0.19 0.18 0.35 0.69 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.11 1.39 0.86 1.55 ;
+      RECT 0.7 0.37 0.86 1.39 ;
+  END
+END tiehi
+
+MACRO tielo
+  CLASS CORE TIELOW ;
+  ORIGIN 0 0 ;
+  FOREIGN tielo 0 0 ;
+  SIZE 1.44 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 0.415 0.825 0.43 ;
+        RECT 0.615 0.43 0.86 0.69 ;
+        RECT 0.615 0.69 0.825 0.845 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 1.44 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 1.44 0.18 ;
+        RECT 0.19 0.18 0.35 0.69 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.11 1.39 0.86 1.55 ;
+      RECT 0.7 1.55 0.86 2.99 ;
+  END
+END tielo
+
+END LIBRARY

@@ -1,0 +1,59 @@
+# omtic
+
+An open standard-cell library and shuttle test chip for IHP SG13G2 (130 nm): an 8-track cell
+template `t336`, static template cells, and (to come) TSPC and domino cells with the
+measurements that show where single-phase dynamic logic fails as the clock edge slows.
+
+## Set-up on a fresh machine
+
+```
+make cells     # installs what is missing, then: omtic cells --template t336
+make test      # installs, then runs the test suite (what CI runs, via .ci/run)
+```
+
+Needs `PDK_ROOT` (holding `ihp-sg13g2`) and `PYTHON_EXE` (the Python that runs the kit's
+`run_drc.py`/`run_lvs.py`), klayout and iverilog on PATH. Python packages come from PyPI through
+`make install` (`pip install -e .`): klayout, numpy, scipy, matplotlib, jinja2, liberty-parser,
+pyyaml, pytest.
+
+## The template `t336` (template.yml)
+
+| | |
+|---|---|
+| height | 3.36 um = 8 Metal1 tracks at 0.42 um (offset 0.21) |
+| site | `t336_site`, 0.48 x 3.36 (in `views/omtic_t336.lef`) |
+| rails | VSS / VDD, Metal1 0.36 um wide, centred on the bottom / top edge |
+| wells | NWell and pSD from y = 1.47 um upward in every cell (NWell to 3.60, 0.24 beyond the sides) |
+| devices | NMOS active from y = 0.38 (W <= 0.78 a finger), PMOS active down from y = 2.98 (W <= 1.20) |
+| pins | Metal1, each holding a Via1 landing centred on a Metal2 track (x = 0.24 + 0.48 k) and a Metal1 track (y = 0.21 + 0.42 j) |
+| taps | none in the cells; `tap` cell (NWell tie on VDD, substrate tie on VSS), max gap between taps derived from LU.a / LU.b in `views/omtic_t336_tapcell.tcl` |
+
+Rule values are read from the kit's own DRC deck (`sg13g2_tech_default.json`); template numbers
+only from template.yml.
+
+## Layout
+
+`macros/omtic.rb` is the KLayout Ruby library (rails, wells, MOS rows with contacts, gate
+contacts, pins); every cell is one macro `cells/<family>/<cell>/<cell>.rb` beside its hand-written
+`<cell>.cdl` and its Verilog model `<cell>.v` (with a specify block; `lef_class` attribute where the
+cell is not plain CORE). Build one or more cells by hand:
+
+```
+klayout -zz -r macros/build.rb -rd template=build/t336/template.json -rd cells=cells/inv/inv_1/inv_1.rb -rd out=x.gds
+```
+
+## Verification (`make test`)
+
+- kit DRC (`run_drc.py --no_density`, deep, extra rules on) on every cell between taps, on an
+  abutment array (every cell left and right of every cell, a flipped second row sharing the rail,
+  rows closed by taps) and on a row of the widest tapless cells filling exactly the largest tap gap;
+- kit LVS of every cell (placed between taps, which bias its wells; device-less cells between two
+  `decap_4` probes so a broken rail shows) against its CDL, reading the runner's Status line;
+- XOR of Activ, GatPoly and Metal1 against every kit cell: none equal;
+- committed views equal to regenerated ones; every LEF pin rectangle on Metal1 labelled with the pin;
+- damaged copies that must fail: a Metal1 gap below M1.b (DRC), the only contact of A removed (LVS),
+  a buffer's A and X labels swapped (LVS), a LEF pin moved off its shape (LEF check);
+- bad input (unknown template or cell, missing kit) exits 2 with one line and leaves views/ alone.
+
+Views: `views/omtic_t336.lef` (SITE + macros), `views/omtic_t336.tracks` (make_tracks),
+`views/omtic_t336_tapcell.tcl` (tap pitch), `views/omtic_t336_area.md` (area beside the kit).
