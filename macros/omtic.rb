@@ -119,13 +119,17 @@ module Omtic
 
     def snap(v) = ((v / GRID).round * GRID).round(4)
 
-    # Poly pad with one contact and its Metal1 (Cnt.d, M1.c1 endcap along x)
-    def gate_contact(x, y)
+    # Poly pad with one contact and its Metal1 (Cnt.d; M1.c1 endcaps along x, or along y with :v)
+    def gate_contact(x, y, dir = :h)
       e = CNT / 2 + R['Cnt_d']
       poly(x - e, y - e, x + e, y + e)
       cont(x, y)
-      m1(x - CNT / 2 - R['M1_c1'], y - CNT / 2, x + CNT / 2 + R['M1_c1'], y + CNT / 2)
+      ex, ey = dir == :v ? [0, R['M1_c1']] : [R['M1_c1'], 0]
+      m1(x - CNT / 2 - ex, y - CNT / 2 - ey, x + CNT / 2 + ex, y + CNT / 2 + ey)
     end
+
+    def pad_size = CNT + 2 * R['Cnt_d']
+    def track_y(j) = Omtic.track_y(j)
 
     # Gate contact at (x, y) joined to the gate(s) up to gate_x by a poly bar as tall as the
     # pad, so no notch narrower than Gat.b opens between pad and gate
@@ -135,11 +139,11 @@ module Omtic
       gate_contact(x, y)
     end
 
-    # One row of MOS devices sharing diffusion:
-    #   [:sd, nmos_net, pmos_net]  a contacted source/drain column (nil: no contact on that side)
-    #   [:g, wn, wp]               a gate (poly over both devices)
-    #   [:g, wn, wp, opts]         opts: split: separate NMOS and PMOS gates (Gat.c endcaps on
-    #                              each); l: gate length (default Gat.a)
+    # One row of MOS devices sharing diffusion, at contacted pitch (Cnt.f):
+    #   [:sd, nmos_net, pmos_net]  a source/drain column; a nil net: no contact on that side
+    #   [:g, wn, wp, opts]         a gate; wn or wp nil: no device on that side (poly on the other
+    #                              side only); opts: split: separate NMOS and PMOS gates (Gat.c
+    #                              endcaps on each), l: gate length (default Gat.a)
     # NMOS actives sit on nmos.y0, PMOS actives hang from pmos.y1. Rail nets drop Metal1 to
     # their rail; a column with the same non-rail net on both sides is joined through the middle.
     # Returns the x of every item.
@@ -155,30 +159,33 @@ module Omtic
       p1 = T['pmos']['y1']
       vss = T['rails']['vss']
       vdd = T['rails']['vdd']
+      gc = R['Gat_c']
       items.each_with_index do |it, i|
         next unless it[0] == :g
         _, wn, wp, opts = it
-        split = (opts || {})[:split]
-        raise "#{@name}: nmos w #{wn} > #{T['nmos']['wmax']}" if wn > T['nmos']['wmax'] + 1e-9
-        raise "#{@name}: pmos w #{wp} > #{T['pmos']['wmax']}" if wp > T['pmos']['wmax'] + 1e-9
+        opts ||= {}
+        raise "#{@name}: nmos w #{wn} > #{T['nmos']['wmax']}" if wn && wn > T['nmos']['wmax'] + 1e-9
+        raise "#{@name}: pmos w #{wp} > #{T['pmos']['wmax']}" if wp && wp > T['pmos']['wmax'] + 1e-9
         xl = xs[i - 1] - SD_HALF
         xr = xs[i + 1] + SD_HALF
-        rect('Activ', xl, n0, xr, n0 + wn)
-        rect('Activ', xl, p1 - wp, xr, p1)
+        rect('Activ', xl, n0, xr, n0 + wn) if wn
+        rect('Activ', xl, p1 - wp, xr, p1) if wp
         g = len[it] / 2
-        if split
-          poly(xs[i] - g, n0 - R['Gat_c'], xs[i] + g, n0 + wn + R['Gat_c'])
-          poly(xs[i] - g, p1 - wp - R['Gat_c'], xs[i] + g, p1 + R['Gat_c'])
+        if wn && wp && !opts[:split]
+          poly(xs[i] - g, n0 - gc, xs[i] + g, p1 + gc)
         else
-          poly(xs[i] - g, n0 - R['Gat_c'], xs[i] + g, p1 + R['Gat_c'])
+          poly(xs[i] - g, n0 - gc, xs[i] + g, n0 + wn + gc) if wn
+          poly(xs[i] - g, p1 - wp - gc, xs[i] + g, p1 + gc) if wp
         end
       end
       items.each_with_index do |it, i|
         next unless it[0] == :sd
         _, nn, pn = it
-        gates = [items[i - 1], items[i + 1]].compact.select { |g| g[0] == :g }
-        wn = gates.map { |g| g[1] }.min
-        wp = gates.map { |g| g[2] }.min
+        gates = [i.positive? && items[i - 1], items[i + 1]].select { |g| g && g[0] == :g }
+        wn = gates.map { |g| g[1] }.compact.min
+        wp = gates.map { |g| g[2] }.compact.min
+        raise "#{@name}: contact #{nn} at x=#{xs[i]} on no NMOS" if nn && !wn
+        raise "#{@name}: contact #{pn} at x=#{xs[i]} on no PMOS" if pn && !wp
         nm = nn && cont_column(xs[i], n0 + R['Cnt_c'], n0 + wn - R['Cnt_c'])
         pm = pn && cont_column(xs[i], p1 - wp + R['Cnt_c'], p1 - R['Cnt_c'])
         if nm
@@ -225,7 +232,6 @@ module Omtic
       end
       hx = R['V1_a'] / 2 + R['V1_c']
       hy = R['V1_a'] / 2 + R['V1_c1']
-      hy = snap_up(R['M1_d'] / (4 * hx)) if 4 * hx * hy < R['M1_d'] # M1.d: a lone landing is too small
       m1(x - hx, y - hy, x + hx, y + hy)
       label(name, x, y)
       @pins[name] = [x, y]
@@ -235,7 +241,8 @@ module Omtic
     def pin_near(name, x, y)
       k = ((x - T['tracks']['x']['offset']) / T['tracks']['x']['pitch']).round
       sx = Omtic.site_x(k)
-      m1_h([x, sx].min, [x, sx].max, y) if (sx - x).abs > 1e-9
+      h = R['V1_a'] + 2 * R['V1_c1'] # as tall as the landing: no notch between it and the column
+      m1_h([x, sx].min, [x, sx].max, y, h) if (sx - x).abs > 1e-9
       pin(name, sx, y)
     end
 
@@ -253,6 +260,15 @@ module Omtic
         pt = RBA::Point.new(um(x), um(y))
         poly = merged.each.find { |p| p.inside?(pt) }
         raise "#{@name}: pin #{name} label is on no Metal1" unless poly
+        if poly.area * DBU**2 < R['M1_d'] - 1e-9 # M1.d: lengthen a lone landing along y
+          b = poly.bbox
+          h = snap_up(R['M1_d'] / (b.width * DBU)) / DBU
+          g = (GRID / DBU).round
+          grow = ((h - b.height) / 2.0 / g).ceil * g
+          box = RBA::Box.new(b.left, b.bottom - grow, b.right, b.top + grow)
+          @cell.shapes(Omtic.layer('Metal1')).insert(box)
+          poly = RBA::Region.new(@cell.begin_shapes_rec(li)).merged.each.find { |p| p.inside?(pt) }
+        end
         @cell.shapes(Omtic.layer('Metal1.pin')).insert(poly)
       end
       @cell

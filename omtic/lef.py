@@ -53,7 +53,8 @@ def on_label(layer: db.Region, cell: db.Cell, name: str) -> db.Region:
 def pins(cell: db.Cell) -> dict:
     """Pin name -> Region of its pin shapes (8/2 polygons holding an 8/25 label)."""
     shapes = _layer(cell, M1_PIN)
-    return {name: on_label(shapes, cell, name) for name in {t for t, _ in labels(cell)}}
+    found = {name: on_label(shapes, cell, name) for name in {t for t, _ in labels(cell)}}
+    return {name: r for name, r in found.items() if not r.is_empty()}
 
 
 def macro(tpl: Template, cell: db.Cell, cls: str, directions: dict) -> str:

@@ -19,9 +19,7 @@ MACRO buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN X
@@ -29,9 +27,9 @@ MACRO buf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 1.255 1.88 1.685 ;
-        RECT 1.72 0.4 1.88 1.255 ;
-        RECT 1.72 1.685 1.88 2.8 ;
+        RECT 1.575 1.325 1.88 1.615 ;
+        RECT 1.72 0.4 1.88 1.325 ;
+        RECT 1.72 1.615 1.88 2.8 ;
     END
   END X
   PIN VDD
@@ -78,9 +76,7 @@ MACRO buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN X
@@ -88,11 +84,11 @@ MACRO buf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 1.255 1.88 1.39 ;
+        RECT 1.575 1.325 1.88 1.39 ;
         RECT 1.575 1.39 2.9 1.55 ;
-        RECT 1.575 1.55 1.88 1.685 ;
-        RECT 1.72 0.4 1.88 1.255 ;
-        RECT 1.72 1.685 1.88 2.8 ;
+        RECT 1.575 1.55 1.88 1.615 ;
+        RECT 1.72 0.4 1.88 1.325 ;
+        RECT 1.72 1.615 1.88 2.8 ;
         RECT 2.74 0.4 2.9 1.39 ;
         RECT 2.74 1.55 2.9 2.8 ;
     END
@@ -143,9 +139,7 @@ MACRO clkbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN X
@@ -153,9 +147,9 @@ MACRO clkbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 1.255 1.88 1.685 ;
-        RECT 1.72 0.51 1.88 1.255 ;
-        RECT 1.72 1.685 1.88 2.89 ;
+        RECT 1.575 1.325 1.88 1.615 ;
+        RECT 1.72 0.51 1.88 1.325 ;
+        RECT 1.72 1.615 1.88 2.89 ;
     END
   END X
   PIN VDD
@@ -200,9 +194,7 @@ MACRO clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN X
@@ -210,9 +202,9 @@ MACRO clkbuf_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 1.255 1.88 1.685 ;
-        RECT 1.72 0.51 1.88 1.255 ;
-        RECT 1.72 1.685 1.88 2.89 ;
+        RECT 1.575 1.325 1.88 1.615 ;
+        RECT 1.72 0.51 1.88 1.325 ;
+        RECT 1.72 1.615 1.88 2.89 ;
     END
   END X
   PIN VDD
@@ -259,9 +251,7 @@ MACRO clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN X
@@ -269,11 +259,11 @@ MACRO clkbuf_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 1.255 1.88 1.39 ;
+        RECT 1.575 1.325 1.88 1.39 ;
         RECT 1.575 1.39 2.9 1.55 ;
-        RECT 1.575 1.55 1.88 1.685 ;
-        RECT 1.72 0.51 1.88 1.255 ;
-        RECT 1.72 1.685 1.88 2.89 ;
+        RECT 1.575 1.55 1.88 1.615 ;
+        RECT 1.72 0.51 1.88 1.325 ;
+        RECT 1.72 1.615 1.88 2.89 ;
         RECT 2.74 0.51 2.9 1.39 ;
         RECT 2.74 1.55 2.9 2.89 ;
     END
@@ -324,9 +314,7 @@ MACRO clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN X
@@ -334,11 +322,11 @@ MACRO clkbuf_8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.055 1.255 2.39 1.39 ;
+        RECT 2.055 1.325 2.39 1.39 ;
         RECT 2.055 1.39 5.45 1.55 ;
-        RECT 2.055 1.55 2.39 1.685 ;
-        RECT 2.23 0.51 2.39 1.255 ;
-        RECT 2.23 1.685 2.39 2.89 ;
+        RECT 2.055 1.55 2.39 1.615 ;
+        RECT 2.23 0.51 2.39 1.325 ;
+        RECT 2.23 1.615 2.39 2.89 ;
         RECT 3.25 0.51 3.41 1.39 ;
         RECT 3.25 1.55 3.41 2.89 ;
         RECT 4.27 0.51 4.43 1.39 ;
@@ -399,9 +387,7 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN Y
@@ -409,9 +395,9 @@ MACRO inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.255 0.86 1.685 ;
-        RECT 0.7 0.4 0.86 1.255 ;
-        RECT 0.7 1.685 0.86 2.8 ;
+        RECT 0.615 1.325 0.86 1.615 ;
+        RECT 0.7 0.4 0.86 1.325 ;
+        RECT 0.7 1.615 0.86 2.8 ;
     END
   END Y
   PIN VDD
@@ -448,9 +434,7 @@ MACRO inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN Y
@@ -458,9 +442,9 @@ MACRO inv_2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.255 0.86 1.685 ;
-        RECT 0.7 0.4 0.86 1.255 ;
-        RECT 0.7 1.685 0.86 2.8 ;
+        RECT 0.615 1.325 0.86 1.615 ;
+        RECT 0.7 0.4 0.86 1.325 ;
+        RECT 0.7 1.615 0.86 2.8 ;
     END
   END Y
   PIN VDD
@@ -499,9 +483,7 @@ MACRO inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.11 1.39 0.37 1.55 ;
-        RECT 0.135 1.255 0.345 1.39 ;
-        RECT 0.135 1.55 0.345 1.685 ;
+        RECT 0.11 1.295 0.37 1.645 ;
     END
   END A
   PIN Y
@@ -509,11 +491,11 @@ MACRO inv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.255 0.86 1.39 ;
+        RECT 0.615 1.325 0.86 1.39 ;
         RECT 0.615 1.39 1.88 1.55 ;
-        RECT 0.615 1.55 0.86 1.685 ;
-        RECT 0.7 0.4 0.86 1.255 ;
-        RECT 0.7 1.685 0.86 2.8 ;
+        RECT 0.615 1.55 0.86 1.615 ;
+        RECT 0.7 0.4 0.86 1.325 ;
+        RECT 0.7 1.615 0.86 2.8 ;
         RECT 1.72 0.4 1.88 1.39 ;
         RECT 1.72 1.55 1.88 2.8 ;
     END
@@ -701,9 +683,9 @@ MACRO tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 2.515 0.86 2.945 ;
-        RECT 0.7 2.36 0.86 2.515 ;
-        RECT 0.7 2.945 0.86 2.96 ;
+        RECT 0.615 2.585 0.86 2.875 ;
+        RECT 0.7 2.36 0.86 2.585 ;
+        RECT 0.7 2.875 0.86 2.96 ;
     END
   END HI
   PIN VDD
@@ -745,9 +727,7 @@ MACRO tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 0.415 0.825 0.43 ;
-        RECT 0.615 0.43 0.86 0.69 ;
-        RECT 0.615 0.69 0.825 0.845 ;
+        RECT 0.615 0.415 0.86 0.79 ;
     END
   END LO
   PIN VDD
@@ -776,5 +756,84 @@ MACRO tielo
       RECT 0.7 1.55 0.86 2.99 ;
   END
 END tielo
+
+MACRO tspc_dffp_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_dffp_1 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.535 1.34 0.695 1.39 ;
+        RECT 0.535 1.39 1.785 1.55 ;
+        RECT 0.535 1.55 0.695 1.6 ;
+        RECT 1.545 1.325 1.785 1.39 ;
+        RECT 1.545 1.55 1.785 1.615 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 2.165 1.165 2.18 ;
+        RECT 0.615 2.18 0.825 2.455 ;
+        RECT 0.64 2.02 1.165 2.165 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.27 0.46 4.43 1.325 ;
+        RECT 4.27 1.325 4.665 1.615 ;
+        RECT 4.27 1.615 4.43 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 4.8 3.54 ;
+        RECT 1.21 2.36 1.37 3.18 ;
+        RECT 3.76 2.36 3.92 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 4.8 0.18 ;
+        RECT 1.21 0.18 1.37 0.72 ;
+        RECT 3.76 0.18 3.92 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.97 2.05 1.13 ;
+      RECT 0.19 1.13 0.35 2.99 ;
+      RECT 0.7 0.37 0.86 0.97 ;
+      RECT 1.72 1.81 2.695 1.97 ;
+      RECT 1.72 1.97 1.88 2.99 ;
+      RECT 1.89 0.89 2.05 0.97 ;
+      RECT 1.89 1.13 2.05 1.15 ;
+      RECT 2.23 0.37 2.39 1.81 ;
+      RECT 2.74 0.37 2.9 0.97 ;
+      RECT 2.74 0.97 4.06 1.13 ;
+      RECT 3.25 1.13 3.41 2.99 ;
+      RECT 3.9 0.92 4.06 0.97 ;
+      RECT 3.9 1.13 4.06 1.18 ;
+  END
+END tspc_dffp_1
 
 END LIBRARY

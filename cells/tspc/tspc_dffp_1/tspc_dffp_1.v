@@ -1,0 +1,15 @@
+`timescale 1ns/10ps
+`celldefine
+module tspc_dffp_1 (Q, CLK, D);
+  output Q;
+  input CLK, D;
+  reg Q;
+  reg notifier;
+  always @(posedge CLK) Q <= D;
+
+  specify
+    (posedge CLK => (Q : D)) = (0.0, 0.0);
+    $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+  endspecify
+endmodule
+`endcelldefine

@@ -20,3 +20,4 @@ Goal: at most 0.89 of the kit cell's area (the height ratio 3.36 / 3.78, at equa
 | tap | 0.96 x 3.36 | 3.23 | none in the kit | | | |
 | tiehi | 1.44 x 3.36 | 4.84 | sg13g2_tiehi | 1.92 x 3.78 | 7.26 | 0.67 |
 | tielo | 1.44 x 3.36 | 4.84 | sg13g2_tielo | 1.92 x 3.78 | 7.26 | 0.67 |
+| tspc_dffp_1 | 4.80 x 3.36 | 16.13 | none in the kit | | | |
