@@ -9,7 +9,9 @@ module tspc_dffp_1 (Q, CLK, D);
 
   specify
     (posedge CLK => (Q : D)) = (0.0, 0.0);
+`ifdef OMTIC_TIMING_CHECKS  // Icarus ignores timing checks (with a warning); others honour them
     $setuphold(posedge CLK, D, 0.0, 0.0, notifier);
+`endif
   endspecify
 endmodule
 `endcelldefine
