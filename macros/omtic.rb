@@ -8,11 +8,13 @@ module Omtic
   R = JSON.parse(File.read(T['rules_file']))['drc_rules']
   DBU = 0.001
   GRID = R['grid']
+  M2_C1 = 0.05 # M2.c1 Metal2 endcap over Via1: only in sg13g2_maximal.drc, not in the rule JSON
 
   # Kit layer names and GDS numbers (libs.tech/klayout/tech/sg13g2.map)
   LAYERS = {
     'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0],
     'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
+    'Via1' => [19, 0], 'Metal2' => [10, 0],
     'pSD' => [14, 0], 'NWell' => [31, 0], 'prBoundary' => [189, 4]
   }.freeze
 
@@ -115,6 +117,16 @@ module Omtic
     def gate_y = T['well_y']
     def site_x(i) = Omtic.site_x(i)
 
+    # Metal1 [bottom, top] of the contacts mos_row puts on side :n or :p of column x (drawn there)
+    def contact_m1(x, side)
+      y0, y1 = side == :n ? [T['nmos']['y0'], T['nmos']['y0'] + T['nmos']['wmax']] : [T['pmos']['y1'] - T['pmos']['wmax'], T['pmos']['y1']]
+      probe = RBA::Region.new(RBA::Box.new(um(x) - 1, um(y0), um(x) + 1, um(y1)))
+      m = RBA::Region.new(@cell.shapes(Omtic.layer('Cont'))) & probe.sized(um(CNT), 0)
+      raise "#{@name}: no contacts at x=#{x} on #{side}" if m.is_empty?
+      b = m.bbox
+      [b.bottom * DBU - R['M1_c1'], b.top * DBU + R['M1_c1']]
+    end
+
     def snap_up(v) = ((v / GRID).ceil * GRID).round(4)
 
     def snap(v) = ((v / GRID).round * GRID).round(4)
@@ -127,6 +139,16 @@ module Omtic
       ex, ey = dir == :v ? [0, R['M1_c1']] : [R['M1_c1'], 0]
       m1(x - CNT / 2 - ex, y - CNT / 2 - ey, x + CNT / 2 + ex, y + CNT / 2 + ey)
     end
+
+    # Via1 with its Metal1 and Metal2 (V1.c / M2.c on the sides, endcaps V1.c1 / M2.c1 along x)
+    def via1(x, y)
+      v = R['V1_a'] / 2
+      rect('Via1', x - v, y - v, x + v, y + v)
+      m1(x - v - R['V1_c1'], y - v - R['V1_c'], x + v + R['V1_c1'], y + v + R['V1_c'])
+      rect('Metal2', x - v - M2_C1, y - v - R['Mn_c'], x + v + M2_C1, y + v + R['Mn_c'])
+    end
+
+    def m2_h(x1, x2, y, w = R['Mn_a']) = rect('Metal2', [x1, x2].min, y - w / 2, [x1, x2].max, y + w / 2)
 
     def pad_size = CNT + 2 * R['Cnt_d']
     def track_y(j) = Omtic.track_y(j)
@@ -237,9 +259,11 @@ module Omtic
       @pins[name] = [x, y]
     end
 
-    # Pin at the site centre nearest to column x, joined to it along track y
-    def pin_near(name, x, y)
-      k = ((x - T['tracks']['x']['offset']) / T['tracks']['x']['pitch']).round
+    # Pin at the site centre nearest to column x (or the nearest at or right of it), joined to it
+    # along track y
+    def pin_near(name, x, y, side = :nearest)
+      k = (x - T['tracks']['x']['offset']) / T['tracks']['x']['pitch']
+      k = side == :right ? (k - 1e-9).ceil : k.round
       sx = Omtic.site_x(k)
       h = R['V1_a'] + 2 * R['V1_c1'] # as tall as the landing: no notch between it and the column
       m1_h([x, sx].min, [x, sx].max, y, h) if (sx - x).abs > 1e-9

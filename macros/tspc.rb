@@ -1,0 +1,129 @@
+# TSPC flip-flop core on t336: the Yuan-Svensson D flip-flop of Larsson-Svensson Fig. 2 (three
+# clocked inverting stages a, b, qn) and an output inverter Q = !qn, in one row of 17 slots.
+#
+# Positive edge (dffp): stage 1 clocked PMOS beside a (a = !D while CLK low), stage 2 precharged
+# (b high while CLK low, b = !a on CLK high), stage 3 clocked NMOS (qn = !b while CLK high).
+# Negative edge (dffn): the dual, every NMOS a PMOS and VSS a VDD; its layout is the positive one
+# with the two device rows exchanged and every band wire mirrored about the band centre.
+# The "main" side carries the stacked stage-2/3 devices (NMOS for dffp, PMOS for dffn).
+#
+# Between the actives three band tracks carry a (T1, left half), CLK (T2: Metal1 to the clocked
+# gates 1 and 5, a poly bar on to gate 11), b (T3 then a poly bar to gate 13), qn (T1, right
+# half); D comes from its pin over the "other" devices to gate 3.
+module Omtic
+  # stages: 3 for the flip-flop; 2 for the precharged latch (stages 2 and 3 with D on the a gate)
+  def self.tspc_dff(c, edge: :pos, feedback: false, stages: 3, wn: 0.42, wp: 0.64)
+    r = R
+    neg = edge == :neg
+    vss = T['rails']['vss']
+    vdd = T['rails']['vdd']
+    rm, ro = neg ? [vdd, vss] : [vss, vdd]
+    sd = ->(mn, on) { neg ? [:sd, on, mn] : [:sd, mn, on] }
+    gt = ->(mw, ow) { n, p = neg ? [ow, mw] : [mw, ow]; [:g, n && wn, p && wp] }
+    slots = [
+      sd[nil, 'a'],   # 0
+      gt[nil, 1],     # 1  CLK: M2 (stage 1, clocked, beside a)
+      sd['a', nil],   # 2  other side: x1
+      gt[1, 1],       # 3  D: M1, M3
+      sd[rm, ro],     # 4
+      gt[1, 1],       # 5  CLK: M4 (foot), M6 (precharge)
+      sd[nil, 'b'],   # 6  main side: y1
+      gt[1, nil],     # 7  a: M5
+      sd['b', nil],   # 8
+      [:g, nil, nil], # 9  strip gap
+      sd['qn', nil],  # 10
+      gt[1, nil],     # 11 CLK: M8
+      sd[nil, 'qn'],  # 12 main side: y2
+      gt[1, 1],       # 13 b: M9, M7
+      sd[rm, ro],     # 14
+      gt[1, 1],       # 15 qn: output inverter
+      sd['Q', 'Q']    # 16
+    ]
+    skip = stages == 3 ? 0 : 4 # slots of stage 1
+    xs = Array.new(skip) + c.mos_row(FIRST_COL, slots.drop(skip))
+    ntop = T['nmos']['y0'] + wn
+    pbot = T['pmos']['y1'] - wp
+    fy = ->(y) { neg ? ntop + pbot - y : y } # positive-edge y -> this edge's y
+    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
+    g = r['Gat_a'] / 2
+    e = c.pad_size / 2
+    cnt = r['Cnt_a']
+    n_in = T['nmos']['y0'] + r['Cnt_c'] # inside the NMOS / PMOS contacts
+    p_in = T['pmos']['y1'] - r['Cnt_c']
+    main_in, other_in = neg ? [p_in, n_in] : [n_in, p_in]
+    poly_v = ->(x, y1, y2) { c.poly(x - g, fy[y1], x + g, fy[y2]) }
+    path = ->(*pts) { c.m1_path(*pts.map { |x, y| [x, y == :main_in ? main_in : y == :other_in ? other_in : fy[y]] }) }
+    main_side = neg ? :p : :n
+    # pads beside a column that crosses the band: contact Metal1 M1.b from the column (after),
+    # or the pad Gat.b from the gate two slots back (before)
+    after = ->(i) { c.snap_up(xs[i] + cnt + r['M1_b']) }
+    before = ->(i) { c.snap_up(xs[i - 2] + g + r['Gat_b'] + e) }
+
+    # a: other column 0 and main column 2 meet on T1; the pad of gate 7 sits M1.b left of column 8,
+    # as near the main devices as Cnt.e allows (clear of the CLK pad of gate 5 by Gat.b)
+    xa = xs[8] - cnt - r['M1_b']
+    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
+    c.gate_contact(xa, fy[ya], :v)
+    c.poly(xa - e, fy[ya - e], xs[7] + g, fy[ya + e])
+    # CLK: pad on gate 5, poly bar on T2 to the main-side gate 11 (and Metal1 on T2 to the pad of
+    # the other-side gate 1 of stage 1)
+    c.gate_contact(xs[5], fy[t2])
+    c.poly(xs[5], fy[t2] - g, xs[11] + g, fy[t2] + g)
+    poly_v.call(xs[11], ntop + r['Gat_c'], t2)
+    if stages == 3
+      path.call([xs[0], :other_in], [xs[0], t1], [xa, t1])
+      path.call([xs[2], :main_in], [xs[2], t1])
+      xc = after[0]
+      poly_v.call(xs[1], t2, pbot - r['Gat_c'])
+      c.gate_contact(xc, fy[t2], :v)
+      path.call([xc, t2], [xs[5], t2])
+      # D: pad of gate 3 near the other devices, M1.b clear of the Metal1 of their contacts in column 4
+      yd = pbot + r['Cnt_c'] - r['M1_c1'] - r['M1_b'] - cnt / 2
+      xd = site_x(1)
+      c.gate_contact(xs[3], fy[yd])
+      path.call([xd, yd], [xs[3], yd])
+    end
+    # b: other column 6 and main column 8 meet on T3; pad in the strip gap, poly bar to gate 13
+    path.call([xs[6], :other_in], [xs[6], t3], [xs[9], t3])
+    path.call([xs[8], :main_in], [xs[8], t3])
+    c.gate_contact(xs[9], fy[t3])
+    c.poly(xs[9], fy[t3] - g, xs[13] + g, fy[t3] + g)
+    # qn: main column 10 and other column 12 meet on T1, to the pad of the inverter gate 15; the
+    # pad keeps M1.b from the Metal1 of the main contacts in column 14
+    xq = before[15]
+    edge = c.contact_m1(xs[14], main_side)
+    yq = neg ? [fy[t1], edge[0] - r['M1_b'] - cnt / 2 - r['M1_c1']].min : [t1, edge[1] + r['M1_b'] + cnt / 2 + r['M1_c1']].max
+    c.gate_contact(xq, yq, :v)
+    c.m1_path([xs[10], main_in], [xs[10], yq], [xq, yq])
+    c.m1_path([xs[12], other_in], [xs[12], yq])
+    c.pin_near('Q', xs[16], t2, :right)
+    if feedback
+      # divide by two: qn back to D on a Metal2 strap (every band track is taken at column 6 and 8)
+      c.via1(xd, fy[yd])
+      c.via1(xs[12], fy[yd])
+      c.m2_h(xd, xs[12], fy[yd])
+    elsif stages == 3
+      # D pin on the track beyond the band edge over the other devices
+      yp = neg ? c.track_y(1) : c.track_y(5)
+      c.m1_path([xd, yp], [xd, fy[yd]])
+      c.pin('D', xd, yp)
+    elsif neg
+      # latch D: from the second site over the PMOS down to the a pad's wire
+      c.m1_path([site_x(1), c.track_y(5)], [site_x(1), fy[t1]], [xa, fy[t1]])
+      c.m1(site_x(1), fy[t1], xa, fy[ya] + cnt / 2 + r['M1_c1']) # no notch between pin and pad
+      c.pin('D', site_x(1), c.track_y(5))
+    else
+      c.m1_path([site_x(0), t1], [xa, t1])
+      c.pin('D', site_x(0), t1)
+    end
+    if neg
+      # CLK pin below its wire: left of gate 5 (flip-flop), or on the first site on T1 (latch)
+      xp, yp = stages == 3 ? [site_x(2), t2] : [site_x(0), t1]
+      c.m1_path([xp, yp], [xp, fy[t2]], [xs[5], fy[t2]])
+      c.pin('CLK', xp, yp)
+    else
+      c.pin_near('CLK', xs[5], t2)
+    end
+    xs
+  end
+end
