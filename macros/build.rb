@@ -1,6 +1,6 @@
 # Build cells into one GDS, printing each cell's build time:
 #   klayout -zz -r macros/build.rb -rd template=T.json -rd cells=a.rb,b.rb -rd out=X.gds
-Dir[File.join(__dir__, '*.rb')].sort.each { |f| load f unless f == File.expand_path(__FILE__) }
+Dir[File.join(__dir__, '*.rb')].sort.each { |f| load f unless File.basename(f) == 'build.rb' }
 $cells.split(',').each do |f|
   t0 = Time.now
   load f

@@ -77,6 +77,7 @@ module Omtic
     def m1_path(*pts, w: R['M1_a'])
       h = w / 2
       pts.each_cons(2) do |(x1, y1), (x2, y2)|
+        raise "#{@name}: m1_path segment #{[x1, y1]} -> #{[x2, y2]} is not Manhattan" if x1 != x2 && y1 != y2
         m1([x1, x2].min - h, [y1, y2].min - h, [x1, x2].max + h, [y1, y2].max + h)
       end
     end
@@ -121,7 +122,7 @@ module Omtic
     def contact_m1(x, side)
       y0, y1 = side == :n ? [T['nmos']['y0'], T['nmos']['y0'] + T['nmos']['wmax']] : [T['pmos']['y1'] - T['pmos']['wmax'], T['pmos']['y1']]
       probe = RBA::Region.new(RBA::Box.new(um(x) - 1, um(y0), um(x) + 1, um(y1)))
-      m = RBA::Region.new(@cell.shapes(Omtic.layer('Cont'))) & probe.sized(um(CNT), 0)
+      m = RBA::Region.new(@cell.shapes(Omtic.layer('Cont'))).interacting(probe)
       raise "#{@name}: no contacts at x=#{x} on #{side}" if m.is_empty?
       b = m.bbox
       [b.bottom * DBU - R['M1_c1'], b.top * DBU + R['M1_c1']]

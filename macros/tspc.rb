@@ -127,3 +127,58 @@ module Omtic
     xs
   end
 end
+
+module Omtic
+  # Non-precharged TSPC latch: a clocked inverting stage (clocked device at the rail, D beside the
+  # output) and an output inverter, in 7 slots. :pos is the n-latch (clocked NMOS, transparent
+  # while CLK is high), :neg the p-latch (its dual, transparent while CLK is low).
+  def self.tspc_latch(c, edge: :pos, wn: 0.42, wp: 0.64)
+    r = R
+    neg = edge == :neg
+    rm, ro = neg ? [T['rails']['vdd'], T['rails']['vss']] : [T['rails']['vss'], T['rails']['vdd']]
+    sd = ->(mn, on) { neg ? [:sd, on, mn] : [:sd, mn, on] }
+    gt = ->(mw, ow) { n, p = neg ? [ow, mw] : [mw, ow]; [:g, n && wn, p && wp] }
+    xs = c.mos_row(FIRST_COL, [
+      sd['Q', 'Q'],   # 0
+      gt[1, 1],       # 1 qn: output inverter
+      sd[rm, ro],     # 2
+      gt[1, nil],     # 3 CLK: clocked device
+      sd[nil, ro],    # 4 main side: y
+      gt[1, 1],       # 5 D
+      sd['qn', 'qn']  # 6
+    ])
+    ntop = T['nmos']['y0'] + wn
+    pbot = T['pmos']['y1'] - wp
+    fy = ->(y) { neg ? ntop + pbot - y : y }
+    g = r['Gat_a'] / 2
+    e = c.pad_size / 2
+    cnt = r['Cnt_a']
+    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
+    # qn: column 6 on T2 to the inverter pad, M1.b right of the Q column
+    xq = c.snap_up(xs[0] + cnt + r['M1_b'])
+    c.gate_contact(xq, fy[t2], :v)
+    c.m1_path([xs[6], fy[t2]], [xq, fy[t2]])
+    # CLK: pad on gate 3 as near its device as Cnt.e allows (Gat.b from the inverter pad), and
+    # M1.b from the Metal1 of the main-side contacts of column 2
+    edge = c.contact_m1(xs[2], neg ? :p : :n)
+    yc = [ntop + r['Cnt_e'] + cnt / 2, (neg ? ntop + pbot - edge[0] : edge[1]) + r['M1_b'] + cnt / 2].max
+    yc = c.snap_up(yc)
+    gap = (fy[t2] - fy[yc]).abs - 2 * e # the two pads' vertical gap; too small: shift along x
+    xc = gap >= r['Gat_b'] ? xs[3] : [xs[3], c.snap_up(xq + 2 * e + Math.sqrt(r['Gat_b']**2 - gap**2))].max
+    c.gate_contact(xc, fy[yc])
+    c.poly(xs[3] - g, fy[ntop + r['Gat_c']], xs[3] + g, fy[yc])
+    # D: pad Gat.b right of gate 3, its Metal1 M1.b left of the qn column, on T3
+    xd = c.snap_up(xs[3] + g + r['Gat_b'] + e)
+    c.gate_contact(xd, fy[t3], :v)
+    c.pin_near('Q', xs[0], t2)
+    # pins: D and CLK on the site left of gate 5, on the tracks beyond their pads
+    xp = site_x(2)
+    yd, ycp = neg ? [t1, c.track_y(5)] : [t3, t1]
+    h = R['V1_a'] / 2 + R['V1_c1']
+    c.m1(xp, [yd, fy[t3]].min - h, xd, [yd, fy[t3]].max + h) # pin to pad, no notch
+    c.pin('D', xp, yd)
+    c.m1_path([xp, ycp], [xp, fy[yc]], [xc, fy[yc]])
+    c.pin('CLK', xp, ycp)
+    xs
+  end
+end
