@@ -21,24 +21,26 @@ def kit_sizes() -> dict:
 
 def area_table(tpl: Template, ly: db.Layout, cells: list) -> str:
     ks = kit_sizes()
-    goal = tpl.height / next(iter(ks.values()))[1]
-    rows = [f"# {tpl.library}: cell area beside the nearest kit cell",
-            "", f"Goal: at most {goal:.2f} of the kit cell's area (the height ratio {tpl.height} / "
-            f"{next(iter(ks.values()))[1]}, at equal width).", "",
-            "| cell | W x H (um) | area (um2) | kit cell | kit W x H | kit area | ratio |",
-            "|---|---|---|---|---|---|---|"]
-    peers = tpl["kit_peers"]
+    goals = tpl.data.get("area_goals", {})
+    rows = [f"# {tpl.library}: cell area beside the nearest kit cell", "",
+            "Goal: at most the height ratio (ours / kit row height) of the kit cell's area, at equal width;",
+            "for the TSPC flip-flops at most " + ", ".join(f"{v} of {k}" for k, v in goals.items()) + ".", "",
+            "| cell | W x H (um) | area (um2) | kit cell | kit W x H | kit area | ratio | goal |",
+            "|---|---|---|---|---|---|---|---|"]
     for c in cells:
         b = ly.cell(c.name).bbox_per_layer(ly.find_layer(189, 4))
         w, h = b.width() * ly.dbu, b.height() * ly.dbu
-        peer = peers.get(c.name)
-        if peer in ks:
+        peers = tpl["kit_peers"].get(c.name) or []
+        peers = [peers] if isinstance(peers, str) else peers
+        for peer in peers or [None]:
+            if peer not in ks:
+                rows.append(f"| {c.name} | {w:.2f} x {h:.2f} | {w * h:.2f} | none in the kit | | | | |")
+                continue
             kw, kh = ks[peer]
             ratio = w * h / (kw * kh)
+            goal = goals.get(peer, h / kh)
             rows.append(f"| {c.name} | {w:.2f} x {h:.2f} | {w * h:.2f} | {peer} | {kw:.2f} x {kh:.2f} | "
-                        f"{kw * kh:.2f} | {ratio:.2f}{'' if ratio <= goal + 1e-9 else ' (over goal)'} |")
-        else:
-            rows.append(f"| {c.name} | {w:.2f} x {h:.2f} | {w * h:.2f} | none in the kit | | | |")
+                        f"{kw * kh:.2f} | {ratio:.2f} | {goal:.2f}{'' if ratio <= goal + 1e-9 else ' (over)'} |")
     return "\n".join(rows) + "\n"
 
 

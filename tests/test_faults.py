@@ -34,13 +34,29 @@ def gate_contact_removed(ly, cell):
     shapes.erase(hit[0])
 
 
+def swap_labels(cell, a, b):
+    shapes = cell.shapes(cell.layout().layer(8, 25))
+    texts = {s.text.string: s for s in shapes.each() if s.is_text()}
+    ta, tb = texts[a].text, texts[b].text
+    texts[a].text = db.Text(a, tb.trans)
+    texts[b].text = db.Text(b, ta.trans)
+
+
 def labels_swapped(ly, cell):
     """Input and output labels of the buffer exchanged."""
-    shapes = cell.shapes(ly.layer(8, 25))
-    texts = {s.text.string: s for s in shapes.each() if s.is_text()}
-    ta, tx = texts["A"].text, texts["X"].text
-    texts["A"].text = db.Text("A", tx.trans)
-    texts["X"].text = db.Text("X", ta.trans)
+    swap_labels(cell, "A", "X")
+
+
+def d_clk_swapped(ly, cell):
+    """D and CLK labels of the flip-flop exchanged."""
+    swap_labels(cell, "D", "CLK")
+
+
+def feedback_cut(ly, cell):
+    """The divider's qn-to-D feedback strap opened (its Via1 cuts removed)."""
+    vias = cell.shapes(ly.layer(19, 0))
+    assert vias.size() == 2
+    vias.clear()
 
 
 def test_metal1_space_cut_fails_drc(tpl, gds):
@@ -56,3 +72,13 @@ def test_contact_removed_fails_lvs(tpl, lib, gds):
 def test_buffer_pins_swapped_fails_lvs(tpl, lib, gds):
     bad = damaged(gds, "buf_2", labels_swapped)
     assert verify.lvs(tpl, bad, [lib["buf_2"]], lib, OUT / "faults" / "lvs_swap") == {"buf_2": False}
+
+
+def test_divider_feedback_cut_fails_lvs(tpl, lib, gds):
+    bad = damaged(gds, "tspc_div2_1", feedback_cut)
+    assert verify.lvs(tpl, bad, [lib["tspc_div2_1"]], lib, OUT / "faults" / "lvs_div2") == {"tspc_div2_1": False}
+
+
+def test_flipflop_d_clk_swapped_fails_lvs(tpl, lib, gds):
+    bad = damaged(gds, "tspc_dffp_1", d_clk_swapped)
+    assert verify.lvs(tpl, bad, [lib["tspc_dffp_1"]], lib, OUT / "faults" / "lvs_dclk") == {"tspc_dffp_1": False}

@@ -68,3 +68,21 @@ def test_site_and_tracks_from_template(tpl):
     t = lef.tracks(tpl)
     assert "make_tracks Metal1 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.21 -y_pitch 0.42" in t
     assert len(t.splitlines()) == len(tpl["tracks"]["layers"])
+
+
+def test_area_goals(tpl, lib, gds):
+    """Template cells at equal width are 3.36/3.78 of the kit's area; a TSPC flip-flop at most a
+    third of sg13g2_dfrbp_1."""
+    from omtic import views
+    table = views.area_table(tpl, _layout(gds), list(lib.values()))
+    rows = [r.split("|")[1:-1] for r in table.splitlines() if r.startswith("| ") and "kit cell" not in r]
+    got = {(r[0].strip(), r[3].strip()): float(r[6]) for r in rows if r[6].strip()}
+    assert got[("inv_1", "sg13g2_inv_1")] == round(3.36 / 3.78, 2)
+    assert got[("tspc_dffp_1", "sg13g2_dfrbp_1")] <= 1 / 3
+    assert got[("tspc_div2_1", "sg13g2_dfrbp_1")] <= 1 / 3
+
+
+def _layout(gds):
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly

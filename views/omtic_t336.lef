@@ -757,6 +757,84 @@ MACRO tielo
   END
 END tielo
 
+MACRO tspc_dffn_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_dffn_1 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.535 1.54 0.695 1.59 ;
+        RECT 0.535 1.59 1.675 1.75 ;
+        RECT 0.535 1.75 0.695 1.8 ;
+        RECT 1.095 1.325 1.305 1.59 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 0.485 0.825 0.775 ;
+        RECT 0.64 0.775 0.8 0.96 ;
+        RECT 0.64 0.96 1.165 1.12 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.27 0.46 4.43 1.325 ;
+        RECT 4.27 1.325 4.665 1.615 ;
+        RECT 4.27 1.615 4.43 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 4.8 3.54 ;
+        RECT 1.21 2.36 1.37 3.18 ;
+        RECT 3.76 2.36 3.92 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 4.8 0.18 ;
+        RECT 1.21 0.18 1.37 0.72 ;
+        RECT 3.76 0.18 3.92 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.37 0.35 2.01 ;
+      RECT 0.19 2.01 2.05 2.17 ;
+      RECT 0.7 2.17 0.86 2.99 ;
+      RECT 1.72 0.37 1.88 1.17 ;
+      RECT 1.72 1.17 2.695 1.33 ;
+      RECT 1.89 1.99 2.05 2.01 ;
+      RECT 1.89 2.17 2.05 2.25 ;
+      RECT 2.23 1.33 2.39 2.99 ;
+      RECT 2.74 1.97 4.06 2.13 ;
+      RECT 2.74 2.13 2.9 2.99 ;
+      RECT 3.25 0.37 3.41 1.97 ;
+      RECT 3.9 1.92 4.06 1.97 ;
+      RECT 3.9 2.13 4.06 2.18 ;
+  END
+END tspc_dffn_1
+
 MACRO tspc_dffp_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -835,5 +913,363 @@ MACRO tspc_dffp_1
       RECT 3.9 1.13 4.06 1.18 ;
   END
 END tspc_dffp_1
+
+MACRO tspc_div2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_div2_1 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.535 1.34 0.695 1.39 ;
+        RECT 0.535 1.39 1.785 1.55 ;
+        RECT 0.535 1.55 0.695 1.6 ;
+        RECT 1.545 1.325 1.785 1.39 ;
+        RECT 1.545 1.55 1.785 1.615 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.27 0.46 4.43 1.325 ;
+        RECT 4.27 1.325 4.665 1.615 ;
+        RECT 4.27 1.615 4.43 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 4.8 3.54 ;
+        RECT 1.21 2.36 1.37 3.18 ;
+        RECT 3.76 2.36 3.92 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 4.8 0.18 ;
+        RECT 1.21 0.18 1.37 0.72 ;
+        RECT 3.76 0.18 3.92 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.97 2.05 1.13 ;
+      RECT 0.19 1.13 0.35 2.99 ;
+      RECT 0.575 1.995 0.865 2.02 ;
+      RECT 0.575 2.02 1.165 2.18 ;
+      RECT 0.575 2.18 0.865 2.205 ;
+      RECT 0.7 0.37 0.86 0.97 ;
+      RECT 1.72 1.81 2.695 1.97 ;
+      RECT 1.72 1.97 1.88 2.99 ;
+      RECT 1.89 0.89 2.05 0.97 ;
+      RECT 1.89 1.13 2.05 1.15 ;
+      RECT 2.23 0.37 2.39 1.81 ;
+      RECT 2.74 0.37 2.9 0.97 ;
+      RECT 2.74 0.97 4.06 1.13 ;
+      RECT 3.185 1.995 3.475 2.205 ;
+      RECT 3.25 1.13 3.41 1.995 ;
+      RECT 3.25 2.205 3.41 2.99 ;
+      RECT 3.9 0.92 4.06 0.97 ;
+      RECT 3.9 1.13 4.06 1.18 ;
+  END
+END tspc_div2_1
+
+MACRO tspc_nlatch_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_nlatch_1 0 0 ;
+  SIZE 2.4 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.905 0.94 1.305 1.1 ;
+        RECT 1.095 0.905 1.305 0.94 ;
+        RECT 1.095 1.1 1.305 1.195 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 1.745 1.43 1.76 ;
+        RECT 1.095 1.76 1.51 2.02 ;
+        RECT 1.095 2.02 1.43 2.035 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.325 0.35 1.615 ;
+        RECT 0.19 0.46 0.35 1.325 ;
+        RECT 0.19 1.615 0.35 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 2.4 3.54 ;
+        RECT 0.7 2.36 0.86 3.18 ;
+        RECT 1.21 2.36 1.37 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 2.4 0.18 ;
+        RECT 0.7 0.18 0.86 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.535 1.34 0.695 1.39 ;
+      RECT 0.535 1.39 1.88 1.55 ;
+      RECT 0.535 1.55 0.695 1.6 ;
+      RECT 1.72 0.46 1.88 1.39 ;
+      RECT 1.72 1.55 1.88 2.96 ;
+  END
+END tspc_nlatch_1
+
+MACRO tspc_nlatch_pc_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_nlatch_pc_1 0 0 ;
+  SIZE 3.84 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.395 1.39 0.825 1.55 ;
+        RECT 0.525 1.325 0.825 1.39 ;
+        RECT 0.525 1.55 0.825 1.615 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 0.905 0.345 0.97 ;
+        RECT 0.135 0.97 1.03 1.13 ;
+        RECT 0.135 1.13 0.345 1.195 ;
+        RECT 0.87 0.89 1.03 0.97 ;
+        RECT 0.87 1.13 1.03 1.15 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.25 0.46 3.41 1.325 ;
+        RECT 3.25 1.325 3.705 1.615 ;
+        RECT 3.25 1.615 3.41 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 3.84 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+        RECT 2.74 2.36 2.9 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0.19 0.18 0.35 0.72 ;
+        RECT 2.74 0.18 2.9 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 1.81 1.675 1.97 ;
+      RECT 0.7 1.97 0.86 2.99 ;
+      RECT 1.21 0.37 1.37 1.81 ;
+      RECT 1.72 0.37 1.88 0.97 ;
+      RECT 1.72 0.97 3.04 1.13 ;
+      RECT 2.23 1.13 2.39 2.99 ;
+      RECT 2.88 0.92 3.04 0.97 ;
+      RECT 2.88 1.13 3.04 1.18 ;
+  END
+END tspc_nlatch_pc_1
+
+MACRO tspc_platch_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_platch_1 0 0 ;
+  SIZE 2.4 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.91 2.02 1.28 2.165 ;
+        RECT 0.91 2.165 1.305 2.18 ;
+        RECT 1.095 2.18 1.305 2.455 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 0.905 1.43 1.12 ;
+        RECT 1.095 1.12 1.51 1.195 ;
+        RECT 1.2 1.195 1.51 1.38 ;
+        RECT 1.2 1.38 1.43 1.395 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.325 0.35 1.615 ;
+        RECT 0.19 0.46 0.35 1.325 ;
+        RECT 0.19 1.615 0.35 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 2.4 3.54 ;
+        RECT 0.7 2.36 0.86 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 2.4 0.18 ;
+        RECT 0.7 0.18 0.86 0.72 ;
+        RECT 1.21 0.18 1.37 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.535 1.54 0.695 1.59 ;
+      RECT 0.535 1.59 1.88 1.75 ;
+      RECT 0.535 1.75 0.695 1.8 ;
+      RECT 1.72 0.46 1.88 1.59 ;
+      RECT 1.72 1.75 1.88 2.96 ;
+  END
+END tspc_platch_1
+
+MACRO tspc_platch_pc_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_platch_pc_1 0 0 ;
+  SIZE 3.84 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 0.905 0.345 1.195 ;
+        RECT 0.16 1.195 0.32 1.59 ;
+        RECT 0.16 1.59 0.655 1.75 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 2.165 1.03 2.25 ;
+        RECT 0.615 2.25 0.825 2.455 ;
+        RECT 0.64 2.01 1.03 2.165 ;
+        RECT 0.87 1.99 1.03 2.01 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.25 0.46 3.41 1.325 ;
+        RECT 3.25 1.325 3.705 1.615 ;
+        RECT 3.25 1.615 3.41 2.96 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 3.84 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+        RECT 2.74 2.36 2.9 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0.19 0.18 0.35 0.72 ;
+        RECT 2.74 0.18 2.9 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 0.37 0.86 1.17 ;
+      RECT 0.7 1.17 1.675 1.33 ;
+      RECT 1.21 1.33 1.37 2.99 ;
+      RECT 1.72 1.97 3.04 2.13 ;
+      RECT 1.72 2.13 1.88 2.99 ;
+      RECT 2.23 0.37 2.39 1.97 ;
+      RECT 2.88 1.92 3.04 1.97 ;
+      RECT 2.88 2.13 3.04 2.18 ;
+  END
+END tspc_platch_pc_1
 
 END LIBRARY

@@ -1,23 +1,34 @@
 # omtic_t336: cell area beside the nearest kit cell
 
-Goal: at most 0.89 of the kit cell's area (the height ratio 3.36 / 3.78, at equal width).
+Goal: at most the height ratio (ours / kit row height) of the kit cell's area, at equal width;
+for the TSPC flip-flops at most 0.333 of sg13g2_dfrbp_1.
 
-| cell | W x H (um) | area (um2) | kit cell | kit W x H | kit area | ratio |
-|---|---|---|---|---|---|---|
-| buf_2 | 2.88 x 3.36 | 9.68 | sg13g2_buf_2 | 2.40 x 3.78 | 9.07 | 1.07 (over goal) |
-| buf_4 | 3.84 x 3.36 | 12.90 | sg13g2_buf_4 | 3.84 x 3.78 | 14.52 | 0.89 |
-| clkbuf_1 | 2.40 x 3.36 | 8.06 | sg13g2_buf_1 | 1.92 x 3.78 | 7.26 | 1.11 (over goal) |
-| clkbuf_2 | 2.88 x 3.36 | 9.68 | sg13g2_buf_2 | 2.40 x 3.78 | 9.07 | 1.07 (over goal) |
-| clkbuf_4 | 3.84 x 3.36 | 12.90 | sg13g2_buf_4 | 3.84 x 3.78 | 14.52 | 0.89 |
-| clkbuf_8 | 6.24 x 3.36 | 20.97 | sg13g2_buf_8 | 6.24 x 3.78 | 23.59 | 0.89 |
-| inv_1 | 1.44 x 3.36 | 4.84 | sg13g2_inv_1 | 1.44 x 3.78 | 5.44 | 0.89 |
-| inv_2 | 1.92 x 3.36 | 6.45 | sg13g2_inv_2 | 1.92 x 3.78 | 7.26 | 0.89 |
-| inv_4 | 2.88 x 3.36 | 9.68 | sg13g2_inv_4 | 2.88 x 3.78 | 10.89 | 0.89 |
-| decap_4 | 1.92 x 3.36 | 6.45 | sg13g2_decap_4 | 1.92 x 3.78 | 7.26 | 0.89 |
-| fill_1 | 0.48 x 3.36 | 1.61 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 0.89 |
-| fill_2 | 0.96 x 3.36 | 3.23 | sg13g2_fill_2 | 0.96 x 3.78 | 3.63 | 0.89 |
-| fill_4 | 1.92 x 3.36 | 6.45 | sg13g2_fill_4 | 1.92 x 3.78 | 7.26 | 0.89 |
-| tap | 0.96 x 3.36 | 3.23 | none in the kit | | | |
-| tiehi | 1.44 x 3.36 | 4.84 | sg13g2_tiehi | 1.92 x 3.78 | 7.26 | 0.67 |
-| tielo | 1.44 x 3.36 | 4.84 | sg13g2_tielo | 1.92 x 3.78 | 7.26 | 0.67 |
-| tspc_dffp_1 | 4.80 x 3.36 | 16.13 | none in the kit | | | |
+| cell | W x H (um) | area (um2) | kit cell | kit W x H | kit area | ratio | goal |
+|---|---|---|---|---|---|---|---|
+| buf_2 | 2.88 x 3.36 | 9.68 | sg13g2_buf_2 | 2.40 x 3.78 | 9.07 | 1.07 | 0.89 (over) |
+| buf_4 | 3.84 x 3.36 | 12.90 | sg13g2_buf_4 | 3.84 x 3.78 | 14.52 | 0.89 | 0.89 |
+| clkbuf_1 | 2.40 x 3.36 | 8.06 | sg13g2_buf_1 | 1.92 x 3.78 | 7.26 | 1.11 | 0.89 (over) |
+| clkbuf_2 | 2.88 x 3.36 | 9.68 | sg13g2_buf_2 | 2.40 x 3.78 | 9.07 | 1.07 | 0.89 (over) |
+| clkbuf_4 | 3.84 x 3.36 | 12.90 | sg13g2_buf_4 | 3.84 x 3.78 | 14.52 | 0.89 | 0.89 |
+| clkbuf_8 | 6.24 x 3.36 | 20.97 | sg13g2_buf_8 | 6.24 x 3.78 | 23.59 | 0.89 | 0.89 |
+| inv_1 | 1.44 x 3.36 | 4.84 | sg13g2_inv_1 | 1.44 x 3.78 | 5.44 | 0.89 | 0.89 |
+| inv_2 | 1.92 x 3.36 | 6.45 | sg13g2_inv_2 | 1.92 x 3.78 | 7.26 | 0.89 | 0.89 |
+| inv_4 | 2.88 x 3.36 | 9.68 | sg13g2_inv_4 | 2.88 x 3.78 | 10.89 | 0.89 | 0.89 |
+| decap_4 | 1.92 x 3.36 | 6.45 | sg13g2_decap_4 | 1.92 x 3.78 | 7.26 | 0.89 | 0.89 |
+| fill_1 | 0.48 x 3.36 | 1.61 | sg13g2_fill_1 | 0.48 x 3.78 | 1.81 | 0.89 | 0.89 |
+| fill_2 | 0.96 x 3.36 | 3.23 | sg13g2_fill_2 | 0.96 x 3.78 | 3.63 | 0.89 | 0.89 |
+| fill_4 | 1.92 x 3.36 | 6.45 | sg13g2_fill_4 | 1.92 x 3.78 | 7.26 | 0.89 | 0.89 |
+| tap | 0.96 x 3.36 | 3.23 | none in the kit | | | | |
+| tiehi | 1.44 x 3.36 | 4.84 | sg13g2_tiehi | 1.92 x 3.78 | 7.26 | 0.67 | 0.89 |
+| tielo | 1.44 x 3.36 | 4.84 | sg13g2_tielo | 1.92 x 3.78 | 7.26 | 0.67 | 0.89 |
+| tspc_dffn_1 | 4.80 x 3.36 | 16.13 | sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.62 | 0.31 | 0.33 |
+| tspc_dffp_1 | 4.80 x 3.36 | 16.13 | sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.62 | 0.31 | 0.33 |
+| tspc_div2_1 | 4.80 x 3.36 | 16.13 | sg13g2_dfrbp_1 | 13.92 x 3.78 | 52.62 | 0.31 | 0.33 |
+| tspc_nlatch_1 | 2.40 x 3.36 | 8.06 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.84 | 0.26 | 0.89 |
+| tspc_nlatch_1 | 2.40 x 3.36 | 8.06 | sg13g2_dllrq_1 | 7.68 x 3.78 | 29.03 | 0.28 | 0.89 |
+| tspc_nlatch_pc_1 | 3.84 x 3.36 | 12.90 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.84 | 0.42 | 0.89 |
+| tspc_nlatch_pc_1 | 3.84 x 3.36 | 12.90 | sg13g2_dllrq_1 | 7.68 x 3.78 | 29.03 | 0.44 | 0.89 |
+| tspc_platch_1 | 2.40 x 3.36 | 8.06 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.84 | 0.26 | 0.89 |
+| tspc_platch_1 | 2.40 x 3.36 | 8.06 | sg13g2_dllrq_1 | 7.68 x 3.78 | 29.03 | 0.28 | 0.89 |
+| tspc_platch_pc_1 | 3.84 x 3.36 | 12.90 | sg13g2_dlhq_1 | 8.16 x 3.78 | 30.84 | 0.42 | 0.89 |
+| tspc_platch_pc_1 | 3.84 x 3.36 | 12.90 | sg13g2_dllrq_1 | 7.68 x 3.78 | 29.03 | 0.44 | 0.89 |
