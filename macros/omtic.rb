@@ -244,6 +244,17 @@ module Omtic
       { outs: outs, last: xs.last, gates: gates }
     end
 
+    # Two inverters A -> n1 -> X; stage 2's gate contact sits in the gap between the strips
+    def buffer(stage1, stage2)
+      s1 = inverter(FIRST_COL, **stage1, contact_x: site_x(0))
+      x2 = s1[:last] + STRIP_GAP
+      xc = x2 - SD_TO_GATE
+      s2 = inverter(x2, **stage2, contact_x: xc)
+      m1_h(s1[:outs].first, xc, gate_y)
+      pin('A', site_x(0), gate_y)
+      pin_near('X', s2[:outs].first, gate_y)
+    end
+
     # A pin: a Via1 landing (V1.c on the sides, V1.c1 at the ends) on a Metal2 track x and a
     # Metal1 track y, with its label. The pin shape is the Metal1 it lands on (see finish).
     def pin(name, x, y)

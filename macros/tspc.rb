@@ -11,10 +11,13 @@
 # gates 1 and 5, a poly bar on to gate 11), b (T3 then a poly bar to gate 13), qn (T1, right
 # half); D comes from its pin over the "other" devices to gate 3.
 module Omtic
-  # stages: 3 for the flip-flop; 2 for the precharged latch (stages 2 and 3 with D on the a gate)
-  def self.tspc_dff(c, edge: :pos, feedback: false, stages: 3, wn: 0.42, wp: 0.64)
+  # stages: 3 for the flip-flop; 2 for the precharged latch (stages 2 and 3 with D on the a gate).
+  # reset: asynchronous active-low RESET_B (positive edge only): a PMOS pulls qn high (Q low) and
+  # an NMOS opens the stage-3 pull-down; stage 3 then moves to slots 10-16 and the inverter to 18-20.
+  def self.tspc_dff(c, edge: :pos, feedback: false, stages: 3, reset: false, wn: 0.42, wp: 0.64)
     r = R
     neg = edge == :neg
+    raise "#{c.name}: reset is drawn for the positive edge only" if reset && neg
     vss = T['rails']['vss']
     vdd = T['rails']['vdd']
     rm, ro = neg ? [vdd, vss] : [vss, vdd]
@@ -39,6 +42,18 @@ module Omtic
       gt[1, 1],       # 15 qn: output inverter
       sd['Q', 'Q']    # 16
     ]
+    if reset
+      slots[14..] = [
+        sd[nil, ro],     # 14 main side: y3
+        gt[1, 1],        # 15 RESET_B: series NMOS, pull-up PMOS
+        sd[rm, 'qn'],    # 16
+        [:g, nil, nil],  # 17 strip gap
+        sd[rm, ro],      # 18
+        gt[1, 1],        # 19 qn: output inverter
+        sd['Q', 'Q']     # 20
+      ]
+    end
+    qi = slots.size - 2 # the inverter gate
     skip = stages == 3 ? 0 : 4 # slots of stage 1
     xs = Array.new(skip) + c.mos_row(FIRST_COL, slots.drop(skip))
     ntop = T['nmos']['y0'] + wn
@@ -83,20 +98,33 @@ module Omtic
       c.gate_contact(xs[3], fy[yd])
       path.call([xd, yd], [xs[3], yd])
     end
-    # b: other column 6 and main column 8 meet on T3; pad in the strip gap, poly bar to gate 13
-    path.call([xs[6], :other_in], [xs[6], t3], [xs[9], t3])
+    # b: other column 6 and main column 8 meet on T3; pad in the strip gap (on column 8 with reset,
+    # where qn takes T3), poly bar to gate 13
+    bp = reset ? 8 : 9
+    path.call([xs[6], :other_in], [xs[6], t3], [xs[bp], t3])
     path.call([xs[8], :main_in], [xs[8], t3])
-    c.gate_contact(xs[9], fy[t3])
-    c.poly(xs[9], fy[t3] - g, xs[13] + g, fy[t3] + g)
-    # qn: main column 10 and other column 12 meet on T1, to the pad of the inverter gate 15; the
-    # pad keeps M1.b from the Metal1 of the main contacts in column 14
-    xq = before[15]
-    edge = c.contact_m1(xs[14], main_side)
-    yq = neg ? [fy[t1], edge[0] - r['M1_b'] - cnt / 2 - r['M1_c1']].min : [t1, edge[1] + r['M1_b'] + cnt / 2 + r['M1_c1']].max
-    c.gate_contact(xq, yq, :v)
-    c.m1_path([xs[10], main_in], [xs[10], yq], [xq, yq])
-    c.m1_path([xs[12], other_in], [xs[12], yq])
-    c.pin_near('Q', xs[16], t2, :right)
+    c.gate_contact(xs[bp], fy[t3])
+    c.poly(xs[bp], fy[t3] - g, xs[13] + g, fy[t3] + g)
+    xq = before[qi]
+    if reset
+      # qn: main column 10 and other columns 12 and 16 meet on T3, to the inverter pad; RESET_B
+      # pad Gat.b right of gate 13 on T2
+      c.gate_contact(xq, t3, :v)
+      c.m1_path([xs[10], main_in], [xs[10], t3], [xq, t3])
+      [12, 16].each { |i| c.m1_path([xs[i], other_in], [xs[i], t3]) }
+      xr = before[15]
+      c.gate_contact(xr, t2, :v)
+      c.pin_near('RESET_B', xr, t2)
+    else
+      # qn: main column 10 and other column 12 meet on T1, to the pad of the inverter gate 15; the
+      # pad keeps M1.b from the Metal1 of the main contacts in column 14
+      edge = c.contact_m1(xs[14], main_side)
+      yq = neg ? [fy[t1], edge[0] - r['M1_b'] - cnt / 2 - r['M1_c1']].min : [t1, edge[1] + r['M1_b'] + cnt / 2 + r['M1_c1']].max
+      c.gate_contact(xq, yq, :v)
+      c.m1_path([xs[10], main_in], [xs[10], yq], [xq, yq])
+      c.m1_path([xs[12], other_in], [xs[12], yq])
+    end
+    c.pin_near('Q', xs[qi + 1], t2, :right)
     if feedback
       # divide by two: qn back to D on a Metal2 strap (every band track is taken at column 6 and 8)
       c.via1(xd, fy[yd])

@@ -48,24 +48,41 @@ def between_taps(ly: db.Layout, names: list, tap: str, probes: dict = None) -> l
     return tops
 
 
-def abutment(ly: db.Layout, names: list, tap: str, height: float) -> str:
-    """Every cell beside every cell left and right, and a flipped second row sharing the VDD rail
-    (as the kit's check_abutment.py arranges its cells), each row closed by tap cells."""
+def pair_walk(names: list) -> list:
+    """A walk through names in which every ordered pair (a, b), a == b included, stands side by
+    side exactly once: an Euler circuit of the complete digraph with loops (Hierholzer)."""
+    left = {n: list(names) for n in names}
+    stack, walk = [names[0]], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def abutment(ly: db.Layout, names: list, tap: str, height: float, max_gap: int) -> str:
+    """Every cell beside every cell, left and right (pair_walk), cut into rows no longer than the
+    tap gap with a tap cell at each end; each row under a flipped copy sharing its VDD rail, the
+    pairs of rows stacked sharing VSS (the rows of the kit's check_abutment.py, without repeats).
+    Consecutive rows overlap by one cell, so no pair is lost at a cut."""
     h = int(round(height / ly.dbu))
     top = ly.create_cell("abutment")
-    x0 = 0
-    for tst in names:
-        y = 0
-        xmax = 0
-        for nxt in names:
-            a, b = ly.cell(nxt), ly.cell(tst)
-            row = [ly.cell(tap), a, b, a, ly.cell(tap)]
-            sub = ly.create_cell(f"abut_{tst}_{nxt}")
-            _row(sub, row, 0)
-            xmax = max(xmax, _row(sub, row, 2 * h, mirror=True))
-            top.insert(db.CellInstArray(sub.cell_index(), db.Trans(x0, y)))
-            y += 2 * h
-        x0 += xmax
+    walk = pair_walk(names)
+    rows, cur, w = [], [walk[0]], width(ly.cell(walk[0]))
+    for n in walk[1:]:
+        wn = width(ly.cell(n))
+        if w + wn > max_gap:
+            rows.append(cur)
+            cur, w = [cur[-1]], width(ly.cell(cur[-1]))
+        cur.append(n)
+        w += wn
+    rows.append(cur)
+    for k, row in enumerate(rows):
+        cells = [ly.cell(c) for c in [tap, *row, tap]]
+        _row(top, cells, 2 * k * h)
+        _row(top, cells, (2 * k + 2) * h, mirror=True)
     return top.name
 
 

@@ -6,6 +6,7 @@ import klayout.db as db
 from .template import Template
 
 M1, M1_PIN, M1_TEXT, BOUNDARY = (8, 0), (8, 2), (8, 25), (189, 4)
+OBS_ABOVE = {"Via1": (19, 0), "Metal2": (10, 0)}  # drawn inside a cell: blockages for the router
 
 
 def _um(v: int, dbu: float) -> str:
@@ -76,11 +77,15 @@ def macro(tpl: Template, cell: db.Cell, cls: str, directions: dict) -> str:
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {' '.join(r)} ;" for r in _rects(pin_map[name], dbu)]
         lines += ["    END", f"  END {name}"]
-    obs = _layer(cell, M1) - _layer(cell, M1_PIN)
-    if not obs.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {' '.join(r)} ;" for r in _rects(obs, dbu)]
-        lines += ["  END"]
+    obs = {"Metal1": _layer(cell, M1) - _layer(cell, M1_PIN)}
+    obs.update({name: _layer(cell, lt) for name, lt in OBS_ABOVE.items()})
+    obs = {k: v for k, v in obs.items() if not v.is_empty()}
+    if obs:
+        lines.append("  OBS")
+        for name, region in obs.items():
+            lines.append(f"    LAYER {name} ;")
+            lines += [f"      RECT {' '.join(r)} ;" for r in _rects(region, dbu)]
+        lines.append("  END")
     lines.append(f"END {cell.name}")
     return "\n".join(lines) + "\n"
 

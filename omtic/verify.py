@@ -31,8 +31,9 @@ def drc_layout(tpl: Template, gds: Path, names: list, out: Path, arrays_too: boo
     parts = []
     if arrays_too:
         tapless = [n for n in names if n != tap]
-        parts = [arrays.abutment(ly, names, tap, tpl.height),
-                 arrays.tap_row(ly, tapless, tap, tap_pitch(tpl, ly)["max_gap_sites"], tpl.site)]
+        gap = tap_pitch(tpl, ly)["max_gap_sites"]
+        parts = [arrays.abutment(ly, names, tap, tpl.height, int(round(gap * tpl.site / ly.dbu))),
+                 arrays.tap_row(ly, tapless, tap, gap, tpl.site)]
     for p in parts:
         y += 2 * h
         top.insert(db.CellInstArray(ly.cell(p).cell_index(), db.Trans(0, y)))

@@ -914,6 +914,96 @@ MACRO tspc_dffp_1
   END
 END tspc_dffp_1
 
+MACRO tspc_dffr_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_dffr_1 0 0 ;
+  SIZE 5.76 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.535 1.34 0.695 1.39 ;
+        RECT 0.535 1.39 1.785 1.55 ;
+        RECT 0.535 1.55 0.695 1.6 ;
+        RECT 1.545 1.325 1.785 1.39 ;
+        RECT 1.545 1.55 1.785 1.615 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.615 2.165 1.165 2.18 ;
+        RECT 0.615 2.18 0.825 2.455 ;
+        RECT 0.64 2.02 1.165 2.165 ;
+    END
+  END D
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.29 0.46 5.45 1.325 ;
+        RECT 5.29 1.325 5.625 1.615 ;
+        RECT 5.29 1.615 5.45 2.96 ;
+    END
+  END Q
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.9 1.31 4.185 1.63 ;
+    END
+  END RESET_B
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 5.76 3.54 ;
+        RECT 1.21 2.36 1.37 3.18 ;
+        RECT 3.76 2.36 3.92 3.18 ;
+        RECT 4.78 2.36 4.94 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 5.76 0.18 ;
+        RECT 1.21 0.18 1.37 0.72 ;
+        RECT 4.27 0.18 4.43 0.72 ;
+        RECT 4.78 0.18 4.94 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.97 2.05 1.13 ;
+      RECT 0.19 1.13 0.35 2.99 ;
+      RECT 0.7 0.37 0.86 0.97 ;
+      RECT 1.72 1.81 2.44 1.97 ;
+      RECT 1.72 1.97 1.88 2.99 ;
+      RECT 1.89 0.89 2.05 0.97 ;
+      RECT 1.89 1.13 2.05 1.15 ;
+      RECT 2.23 0.37 2.39 1.81 ;
+      RECT 2.74 0.37 2.9 1.81 ;
+      RECT 2.74 1.81 5.085 1.97 ;
+      RECT 3.25 1.97 3.41 2.99 ;
+      RECT 4.27 1.97 4.43 2.99 ;
+      RECT 4.925 1.76 5.085 1.81 ;
+      RECT 4.925 1.97 5.085 2.02 ;
+  END
+END tspc_dffr_1
+
 MACRO tspc_div2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -985,6 +1075,11 @@ MACRO tspc_div2_1
       RECT 3.25 2.205 3.41 2.99 ;
       RECT 3.9 0.92 4.06 0.97 ;
       RECT 3.9 1.13 4.06 1.18 ;
+    LAYER Via1 ;
+      RECT 0.625 2.005 0.815 2.195 ;
+      RECT 3.235 2.005 3.425 2.195 ;
+    LAYER Metal2 ;
+      RECT 0.575 2 3.475 2.2 ;
   END
 END tspc_div2_1
 

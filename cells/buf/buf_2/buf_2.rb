@@ -1,11 +1,5 @@
 # buf_2: A -> inverter (1 x 0.42/0.64) -> n1 -> inverter (2 x 0.64/0.96) -> X
 Omtic.cell('buf_2', 6) do |c|
-  s1 = c.inverter(Omtic::FIRST_COL, fingers: 1, wn: 0.42, wp: 0.64, contact_x: c.site_x(0))
-  x2 = s1[:last] + Omtic::STRIP_GAP
-  xc = x2 - Omtic::SD_TO_GATE
-  s2 = c.inverter(x2, fingers: 2, wn: 0.64, wp: 0.96, contact_x: xc)
-  c.m1_h(s1[:outs].first, xc, c.gate_y)
-  c.pin('A', c.site_x(0), c.gate_y)
-  c.pin_near('X', s2[:outs].first, c.gate_y)
+  c.buffer({ fingers: 1, wn: 0.42, wp: 0.64 }, { fingers: 2, wn: 0.64, wp: 0.96 })
   c.frame
 end

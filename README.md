@@ -42,6 +42,23 @@ cell is not plain CORE). Build one or more cells by hand:
 klayout -zz -r macros/build.rb -rd template=build/t336/template.json -rd cells=cells/inv/inv_1/inv_1.rb -rd out=x.gds
 ```
 
+## Cells
+
+| family | cells |
+|---|---|
+| inv, buf, clkbuf | inv_1/2/4, buf_2/4, clkbuf_1/2/4/8 (Wp/Wn ~2.2, balanced edges) |
+| tie, phys | tiehi, tielo, tap (CORE WELLTAP), fill_1/2/4, decap_4 (L = 1 um gate caps) |
+| tspc | tspc_dffp_1, tspc_dffn_1, tspc_dffr_1 (async active-low RESET_B, release while CLK is low), tspc_div2_1, tspc_nlatch_pc_1, tspc_platch_pc_1, tspc_nlatch_1, tspc_platch_1 |
+
+The TSPC cells share one layout generator, `macros/tspc.rb` (the Yuan-Svensson flip-flop of
+Larsson-Svensson Fig. 2 in 17 slots; the negative-edge cells are its dual with the device rows
+exchanged and the band wires mirrored). Their CDL names the paper's nodes a, b and the stage-3
+output qn. They are not labelled in the layout: the kit's LVS runs in strict-port mode and makes
+every Metal1 label of the top cell a port. tspc_div2_1 closes its qn-to-D loop on a short Metal2
+strap (in the LEF OBS): every Metal1 band track is taken where the loop would cross.
+Verilog timing checks (`$setuphold`, `$recrem`) sit behind `` `ifdef OMTIC_TIMING_CHECKS``:
+Icarus ignores timing checks and warns; the CLK->Q paths are always there.
+
 ## Verification (`make test`)
 
 - kit DRC (`run_drc.py --no_density`, deep, extra rules on) on every cell between taps, on an
