@@ -128,7 +128,7 @@ module Omtic
       [b.bottom * DBU - R['M1_c1'], b.top * DBU + R['M1_c1']]
     end
 
-    def snap_up(v) = ((v / GRID).ceil * GRID).round(4)
+    def snap_up(v) = (((v / GRID) - 1e-6).ceil * GRID).round(4)
 
     def snap(v) = ((v / GRID).round * GRID).round(4)
 

@@ -14,6 +14,7 @@ module Omtic
   # stages: 3 for the flip-flop; 2 for the precharged latch (stages 2 and 3 with D on the a gate).
   # reset: asynchronous active-low RESET_B (positive edge only): a PMOS pulls qn high (Q low) and
   # an NMOS opens the stage-3 pull-down; stage 3 then moves to slots 10-16 and the inverter to 18-20.
+  # The latch (stages 2) has no output inverter: Q is the stage-3 output, D = Q while transparent.
   def self.tspc_dff(c, edge: :pos, feedback: false, stages: 3, reset: false, wn: 0.42, wp: 0.64)
     r = R
     neg = edge == :neg
@@ -53,6 +54,7 @@ module Omtic
         sd['Q', 'Q']     # 20
       ]
     end
+    slots = slots[0..14] if stages == 2
     qi = slots.size - 2 # the inverter gate
     skip = stages == 3 ? 0 : 4 # slots of stage 1
     xs = Array.new(skip) + c.mos_row(FIRST_COL, slots.drop(skip))
@@ -105,7 +107,7 @@ module Omtic
     path.call([xs[8], :main_in], [xs[8], t3])
     c.gate_contact(xs[bp], fy[t3])
     c.poly(xs[bp], fy[t3] - g, xs[13] + g, fy[t3] + g)
-    xq = before[qi]
+    xq = stages == 3 ? before[qi] : xs[12]
     if reset
       # qn: main column 10 and other columns 12 and 16 meet on T3, to the inverter pad; RESET_B
       # pad Gat.b right of gate 13 on T2
@@ -120,11 +122,15 @@ module Omtic
       # pad keeps M1.b from the Metal1 of the main contacts in column 14
       edge = c.contact_m1(xs[14], main_side)
       yq = neg ? [fy[t1], edge[0] - r['M1_b'] - cnt / 2 - r['M1_c1']].min : [t1, edge[1] + r['M1_b'] + cnt / 2 + r['M1_c1']].max
-      c.gate_contact(xq, yq, :v)
+      c.gate_contact(xq, yq, :v) if stages == 3
       c.m1_path([xs[10], main_in], [xs[10], yq], [xq, yq])
       c.m1_path([xs[12], other_in], [xs[12], yq])
     end
-    c.pin_near('Q', xs[qi + 1], t2, :right)
+    if stages == 3
+      c.pin_near('Q', xs[qi + 1], t2, :right)
+    else
+      c.pin_near('Q', xs[12], neg ? t3 : t1, :right)
+    end
     if feedback
       # divide by two: qn back to D on a Metal2 strap (every band track is taken at column 6 and 8)
       c.via1(xd, fy[yd])
@@ -157,9 +163,10 @@ module Omtic
 end
 
 module Omtic
-  # Non-precharged TSPC latch: a clocked inverting stage (clocked device at the rail, D beside the
-  # output) and an output inverter, in 7 slots. :pos is the n-latch (clocked NMOS, transparent
-  # while CLK is high), :neg the p-latch (its dual, transparent while CLK is low).
+  # Non-precharged TSPC latch (Yuan-Svensson n-latch): two clocked inverting stages, the clocked
+  # device beside each output, in 9 slots: n1 = !D, Q = !n1 = D while the clock lets them through;
+  # with the clock off each output can only move one way, and the pair holds. :pos is the n-latch
+  # (clocked NMOS, transparent while CLK is high), :neg the p-latch (its dual).
   def self.tspc_latch(c, edge: :pos, wn: 0.42, wp: 0.64)
     r = R
     neg = edge == :neg
@@ -167,13 +174,15 @@ module Omtic
     sd = ->(mn, on) { neg ? [:sd, on, mn] : [:sd, mn, on] }
     gt = ->(mw, ow) { n, p = neg ? [ow, mw] : [mw, ow]; [:g, n && wn, p && wp] }
     xs = c.mos_row(FIRST_COL, [
-      sd['Q', 'Q'],   # 0
-      gt[1, 1],       # 1 qn: output inverter
-      sd[rm, ro],     # 2
-      gt[1, nil],     # 3 CLK: clocked device
-      sd[nil, ro],    # 4 main side: y
-      gt[1, 1],       # 5 D
-      sd['qn', 'qn']  # 6
+      sd['n1', nil],  # 0
+      gt[1, nil],     # 1 CLK: stage-1 clocked device
+      sd[nil, 'n1'],  # 2 main side: x
+      gt[1, 1],       # 3 D
+      sd[rm, ro],     # 4
+      gt[1, 1],       # 5 n1
+      sd[nil, 'Q'],   # 6 main side: y
+      gt[1, nil],     # 7 CLK: stage-2 clocked device
+      sd['Q', nil]    # 8
     ])
     ntop = T['nmos']['y0'] + wn
     pbot = T['pmos']['y1'] - wp
@@ -182,31 +191,53 @@ module Omtic
     e = c.pad_size / 2
     cnt = r['Cnt_a']
     t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
-    # qn: column 6 on T2 to the inverter pad, M1.b right of the Q column
-    xq = c.snap_up(xs[0] + cnt + r['M1_b'])
-    c.gate_contact(xq, fy[t2], :v)
-    c.m1_path([xs[6], fy[t2]], [xq, fy[t2]])
-    # CLK: pad on gate 3 as near its device as Cnt.e allows (Gat.b from the inverter pad), and
-    # M1.b from the Metal1 of the main-side contacts of column 2
-    edge = c.contact_m1(xs[2], neg ? :p : :n)
-    yc = [ntop + r['Cnt_e'] + cnt / 2, (neg ? ntop + pbot - edge[0] : edge[1]) + r['M1_b'] + cnt / 2].max
-    yc = c.snap_up(yc)
-    gap = (fy[t2] - fy[yc]).abs - 2 * e # the two pads' vertical gap; too small: shift along x
-    xc = gap >= r['Gat_b'] ? xs[3] : [xs[3], c.snap_up(xq + 2 * e + Math.sqrt(r['Gat_b']**2 - gap**2))].max
-    c.gate_contact(xc, fy[yc])
-    c.poly(xs[3] - g, fy[ntop + r['Gat_c']], xs[3] + g, fy[yc])
-    # D: pad Gat.b right of gate 3, its Metal1 M1.b left of the qn column, on T3
-    xd = c.snap_up(xs[3] + g + r['Gat_b'] + e)
-    c.gate_contact(xd, fy[t3], :v)
-    c.pin_near('Q', xs[0], t2)
-    # pins: D and CLK on the site left of gate 5, on the tracks beyond their pads
-    xp = site_x(2)
-    yd, ycp = neg ? [t1, c.track_y(5)] : [t3, t1]
-    h = R['V1_a'] / 2 + R['V1_c1']
-    c.m1(xp, [yd, fy[t3]].min - h, xd, [yd, fy[t3]].max + h) # pin to pad, no notch
-    c.pin('D', xp, yd)
-    c.m1_path([xp, ycp], [xp, fy[yc]], [xc, fy[yc]])
-    c.pin('CLK', xp, ycp)
+    n_in = T['nmos']['y0'] + r['Cnt_c']
+    p_in = T['pmos']['y1'] - r['Cnt_c']
+    main_in, other_in = neg ? [p_in, n_in] : [n_in, p_in]
+    path = ->(*pts) { c.m1_path(*pts.map { |x, y| [x, y == :main_in ? main_in : y == :other_in ? other_in : fy[y]] }) }
+    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2) # pads as near the main devices as Cnt.e allows
+    # CLK: pads on gates 1 (M1.b right of column 0) and 7 (Gat.b right of gate 5), joined on T1
+    xc1 = c.snap_up(xs[0] + cnt + r['M1_b'])
+    xc7 = c.snap_up(xs[5] + g + r['Gat_b'] + e)
+    [[xs[1], xc1], [xs[7], xc7]].each do |xg, xp|
+      c.gate_contact(xp, fy[ya], :v)
+      c.poly(xg - g, fy[ntop + r['Gat_c']], xg + g, fy[ya])
+    end
+    path.call([xc1, t1], [xc7, t1])
+    # n1: main column 0 and other column 2 meet on T2, to a pad on gate 5 set left by what Gat.b
+    # to the CLK pad of gate 7 needs
+    dy = (t2 - e) - (ya + e)
+    dx = dy >= r['Gat_b'] ? 0 : Math.sqrt(r['Gat_b']**2 - dy**2)
+    xn = [xs[5], (xc7 - e - dx - e).floor(3)].min
+    xn = (xn / GRID).floor * GRID
+    c.gate_contact(xn, fy[t2])
+    path.call([xs[0], :main_in], [xs[0], t2], [xn, t2])
+    path.call([xs[2], :other_in], [xs[2], t2])
+    # D: pad M1.b right of column 2, raised until Gat.b clears the n1 pad
+    xd = c.snap_up(xs[2] + cnt + r['M1_b'])
+    gx = (xn - e) - (xd + e)
+    yd = gx >= r['Gat_b'] ? t3 : [t3, c.snap_up(t2 + e + Math.sqrt(r['Gat_b']**2 - gx**2) + e)].max
+    c.gate_contact(xd, fy[yd], :v)
+    # Q: other column 6 and main column 8 meet on T3
+    path.call([xs[6], :other_in], [xs[6], t3], [xs[8], t3])
+    path.call([xs[8], :main_in], [xs[8], t3])
+    c.pin_near('Q', xs[8], t2, :right)
+    # pins beyond the wires, on tracks
+    xcp = site_x(1)
+    ycp = neg ? c.track_y(5) : t1
+    c.m1_path([xcp, ycp], [xcp, fy[t1]])
+    c.pin('CLK', xcp, ycp)
+    # D: one Metal1 box over pad and pin landing, lengthened away from the n1 wire to M1.d
+    xdp = site_x(2)
+    ydp = neg ? t1 : t3
+    hx = R['V1_a'] / 2 + R['V1_c']
+    hy = R['V1_a'] / 2 + R['V1_c1']
+    x1, x2 = [xd - cnt / 2, xdp - hx].min, [xd + cnt / 2, xdp + hx].max
+    y1, y2 = [ydp - hy, fy[yd] - cnt / 2 - r['M1_c1']].min, [ydp + hy, fy[yd] + cnt / 2 + r['M1_c1']].max
+    need = c.snap_up(r['M1_d'] / (x2 - x1))
+    neg ? y1 = [y1, y2 - need].min : y2 = [y2, y1 + need].max
+    c.m1(x1, y1, x2, y2)
+    c.pin('D', xdp, ydp)
     xs
   end
 end

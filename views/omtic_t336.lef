@@ -541,8 +541,8 @@ MACRO decap_4
       LAYER Metal1 ;
         RECT 0 3.18 1.92 3.54 ;
         RECT 0.19 2.23 0.35 3.18 ;
-        RECT 0.53 1.125 0.79 1.285 ;
-        RECT 0.58 1.285 0.74 3.18 ;
+        RECT 0.53 1.12 0.79 1.28 ;
+        RECT 0.58 1.28 0.74 3.18 ;
         RECT 1.57 2.23 1.73 3.18 ;
     END
   END VDD
@@ -769,9 +769,9 @@ MACRO tspc_dffn_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.535 1.54 0.695 1.59 ;
-        RECT 0.535 1.59 1.675 1.75 ;
-        RECT 0.535 1.75 0.695 1.8 ;
+        RECT 0.53 1.54 0.69 1.59 ;
+        RECT 0.53 1.59 1.675 1.75 ;
+        RECT 0.53 1.75 0.69 1.8 ;
         RECT 1.095 1.325 1.305 1.59 ;
     END
   END CLK
@@ -847,9 +847,9 @@ MACRO tspc_dffp_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.535 1.34 0.695 1.39 ;
-        RECT 0.535 1.39 1.785 1.55 ;
-        RECT 0.535 1.55 0.695 1.6 ;
+        RECT 0.53 1.34 0.69 1.39 ;
+        RECT 0.53 1.39 1.785 1.55 ;
+        RECT 0.53 1.55 0.69 1.6 ;
         RECT 1.545 1.325 1.785 1.39 ;
         RECT 1.545 1.55 1.785 1.615 ;
     END
@@ -926,9 +926,9 @@ MACRO tspc_dffr_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.535 1.34 0.695 1.39 ;
-        RECT 0.535 1.39 1.785 1.55 ;
-        RECT 0.535 1.55 0.695 1.6 ;
+        RECT 0.53 1.34 0.69 1.39 ;
+        RECT 0.53 1.39 1.785 1.55 ;
+        RECT 0.53 1.55 0.69 1.6 ;
         RECT 1.545 1.325 1.785 1.39 ;
         RECT 1.545 1.55 1.785 1.615 ;
     END
@@ -996,11 +996,11 @@ MACRO tspc_dffr_1
       RECT 1.89 1.13 2.05 1.15 ;
       RECT 2.23 0.37 2.39 1.81 ;
       RECT 2.74 0.37 2.9 1.81 ;
-      RECT 2.74 1.81 5.085 1.97 ;
+      RECT 2.74 1.81 5.08 1.97 ;
       RECT 3.25 1.97 3.41 2.99 ;
       RECT 4.27 1.97 4.43 2.99 ;
-      RECT 4.925 1.76 5.085 1.81 ;
-      RECT 4.925 1.97 5.085 2.02 ;
+      RECT 4.92 1.76 5.08 1.81 ;
+      RECT 4.92 1.97 5.08 2.02 ;
   END
 END tspc_dffr_1
 
@@ -1016,9 +1016,9 @@ MACRO tspc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.535 1.34 0.695 1.39 ;
-        RECT 0.535 1.39 1.785 1.55 ;
-        RECT 0.535 1.55 0.695 1.6 ;
+        RECT 0.53 1.34 0.69 1.39 ;
+        RECT 0.53 1.39 1.785 1.55 ;
+        RECT 0.53 1.55 0.69 1.6 ;
         RECT 1.545 1.325 1.785 1.39 ;
         RECT 1.545 1.55 1.785 1.615 ;
     END
@@ -1087,7 +1087,7 @@ MACRO tspc_nlatch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tspc_nlatch_1 0 0 ;
-  SIZE 2.4 BY 3.36 ;
+  SIZE 2.88 BY 3.36 ;
   SYMMETRY X Y ;
   SITE t336_site ;
   PIN CLK
@@ -1095,9 +1095,13 @@ MACRO tspc_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.905 0.94 1.305 1.1 ;
-        RECT 1.095 0.905 1.305 0.94 ;
-        RECT 1.095 1.1 1.305 1.195 ;
+        RECT 0.53 0.89 0.69 0.905 ;
+        RECT 0.53 0.905 0.825 0.97 ;
+        RECT 0.53 0.97 2.02 1.13 ;
+        RECT 0.53 1.13 0.825 1.15 ;
+        RECT 0.615 1.15 0.825 1.195 ;
+        RECT 1.86 0.89 2.02 0.97 ;
+        RECT 1.86 1.13 2.02 1.15 ;
     END
   END CLK
   PIN D
@@ -1105,9 +1109,7 @@ MACRO tspc_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 1.745 1.43 1.76 ;
-        RECT 1.095 1.76 1.51 2.02 ;
-        RECT 1.095 2.02 1.43 2.035 ;
+        RECT 1.04 1.745 1.305 2.085 ;
     END
   END D
   PIN Q
@@ -1115,9 +1117,11 @@ MACRO tspc_nlatch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.325 0.35 1.615 ;
-        RECT 0.19 0.46 0.35 1.325 ;
-        RECT 0.19 1.615 0.35 2.96 ;
+        RECT 1.72 1.81 2.39 1.97 ;
+        RECT 1.72 1.97 1.88 2.99 ;
+        RECT 2.23 0.37 2.39 1.325 ;
+        RECT 2.23 1.325 2.745 1.615 ;
+        RECT 2.23 1.615 2.39 1.81 ;
     END
   END Q
   PIN VDD
@@ -1126,8 +1130,7 @@ MACRO tspc_nlatch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.18 2.4 3.54 ;
-        RECT 0.7 2.36 0.86 3.18 ;
+        RECT 0 3.18 2.88 3.54 ;
         RECT 1.21 2.36 1.37 3.18 ;
     END
   END VDD
@@ -1137,17 +1140,15 @@ MACRO tspc_nlatch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.18 2.4 0.18 ;
-        RECT 0.7 0.18 0.86 0.72 ;
+        RECT 0 -0.18 2.88 0.18 ;
+        RECT 1.21 0.18 1.37 0.72 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.535 1.34 0.695 1.39 ;
-      RECT 0.535 1.39 1.88 1.55 ;
-      RECT 0.535 1.55 0.695 1.6 ;
-      RECT 1.72 0.46 1.88 1.39 ;
-      RECT 1.72 1.55 1.88 2.96 ;
+      RECT 0.19 0.37 0.35 1.39 ;
+      RECT 0.19 1.39 1.67 1.55 ;
+      RECT 0.7 1.55 0.86 2.99 ;
   END
 END tspc_nlatch_1
 
@@ -1155,7 +1156,7 @@ MACRO tspc_nlatch_pc_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tspc_nlatch_pc_1 0 0 ;
-  SIZE 3.84 BY 3.36 ;
+  SIZE 3.36 BY 3.36 ;
   SYMMETRY X Y ;
   SITE t336_site ;
   PIN CLK
@@ -1185,9 +1186,11 @@ MACRO tspc_nlatch_pc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.25 0.46 3.41 1.325 ;
-        RECT 3.25 1.325 3.705 1.615 ;
-        RECT 3.25 1.615 3.41 2.96 ;
+        RECT 1.72 0.37 1.88 0.97 ;
+        RECT 1.72 0.97 2.745 1.13 ;
+        RECT 2.23 1.13 2.745 1.195 ;
+        RECT 2.23 1.195 2.39 2.99 ;
+        RECT 2.31 0.905 2.745 0.97 ;
     END
   END Q
   PIN VDD
@@ -1196,7 +1199,7 @@ MACRO tspc_nlatch_pc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.18 3.84 3.54 ;
+        RECT 0 3.18 3.36 3.54 ;
         RECT 0.19 2.36 0.35 3.18 ;
         RECT 2.74 2.36 2.9 3.18 ;
     END
@@ -1207,7 +1210,7 @@ MACRO tspc_nlatch_pc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0 -0.18 3.36 0.18 ;
         RECT 0.19 0.18 0.35 0.72 ;
         RECT 2.74 0.18 2.9 0.72 ;
     END
@@ -1217,11 +1220,6 @@ MACRO tspc_nlatch_pc_1
       RECT 0.7 1.81 1.675 1.97 ;
       RECT 0.7 1.97 0.86 2.99 ;
       RECT 1.21 0.37 1.37 1.81 ;
-      RECT 1.72 0.37 1.88 0.97 ;
-      RECT 1.72 0.97 3.04 1.13 ;
-      RECT 2.23 1.13 2.39 2.99 ;
-      RECT 2.88 0.92 3.04 0.97 ;
-      RECT 2.88 1.13 3.04 1.18 ;
   END
 END tspc_nlatch_pc_1
 
@@ -1229,7 +1227,7 @@ MACRO tspc_platch_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tspc_platch_1 0 0 ;
-  SIZE 2.4 BY 3.36 ;
+  SIZE 2.88 BY 3.36 ;
   SYMMETRY X Y ;
   SITE t336_site ;
   PIN CLK
@@ -1237,9 +1235,12 @@ MACRO tspc_platch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.91 2.02 1.28 2.165 ;
-        RECT 0.91 2.165 1.305 2.18 ;
-        RECT 1.095 2.18 1.305 2.455 ;
+        RECT 0.53 1.99 0.69 2.01 ;
+        RECT 0.53 2.01 2.02 2.17 ;
+        RECT 0.53 2.17 0.825 2.25 ;
+        RECT 0.615 2.25 0.825 2.455 ;
+        RECT 1.86 1.99 2.02 2.01 ;
+        RECT 1.86 2.17 2.02 2.25 ;
     END
   END CLK
   PIN D
@@ -1247,10 +1248,7 @@ MACRO tspc_platch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 0.905 1.43 1.12 ;
-        RECT 1.095 1.12 1.51 1.195 ;
-        RECT 1.2 1.195 1.51 1.38 ;
-        RECT 1.2 1.38 1.43 1.395 ;
+        RECT 1.04 0.905 1.305 1.365 ;
     END
   END D
   PIN Q
@@ -1258,9 +1256,11 @@ MACRO tspc_platch_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.325 0.35 1.615 ;
-        RECT 0.19 0.46 0.35 1.325 ;
-        RECT 0.19 1.615 0.35 2.96 ;
+        RECT 1.72 0.37 1.88 1.17 ;
+        RECT 1.72 1.17 2.39 1.325 ;
+        RECT 1.72 1.325 2.745 1.33 ;
+        RECT 2.23 1.33 2.745 1.615 ;
+        RECT 2.23 1.615 2.39 2.99 ;
     END
   END Q
   PIN VDD
@@ -1269,8 +1269,8 @@ MACRO tspc_platch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.18 2.4 3.54 ;
-        RECT 0.7 2.36 0.86 3.18 ;
+        RECT 0 3.18 2.88 3.54 ;
+        RECT 1.21 2.36 1.37 3.18 ;
     END
   END VDD
   PIN VSS
@@ -1279,18 +1279,15 @@ MACRO tspc_platch_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.18 2.4 0.18 ;
-        RECT 0.7 0.18 0.86 0.72 ;
+        RECT 0 -0.18 2.88 0.18 ;
         RECT 1.21 0.18 1.37 0.72 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.535 1.54 0.695 1.59 ;
-      RECT 0.535 1.59 1.88 1.75 ;
-      RECT 0.535 1.75 0.695 1.8 ;
-      RECT 1.72 0.46 1.88 1.59 ;
-      RECT 1.72 1.75 1.88 2.96 ;
+      RECT 0.19 1.59 1.67 1.75 ;
+      RECT 0.19 1.75 0.35 2.99 ;
+      RECT 0.7 0.37 0.86 1.59 ;
   END
 END tspc_platch_1
 
@@ -1298,7 +1295,7 @@ MACRO tspc_platch_pc_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN tspc_platch_pc_1 0 0 ;
-  SIZE 3.84 BY 3.36 ;
+  SIZE 3.36 BY 3.36 ;
   SYMMETRY X Y ;
   SITE t336_site ;
   PIN CLK
@@ -1327,9 +1324,11 @@ MACRO tspc_platch_pc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.25 0.46 3.41 1.325 ;
-        RECT 3.25 1.325 3.705 1.615 ;
-        RECT 3.25 1.615 3.41 2.96 ;
+        RECT 1.72 1.97 2.745 2.035 ;
+        RECT 1.72 2.035 2.39 2.13 ;
+        RECT 1.72 2.13 1.88 2.99 ;
+        RECT 2.23 0.37 2.39 1.745 ;
+        RECT 2.23 1.745 2.745 1.97 ;
     END
   END Q
   PIN VDD
@@ -1338,7 +1337,7 @@ MACRO tspc_platch_pc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.18 3.84 3.54 ;
+        RECT 0 3.18 3.36 3.54 ;
         RECT 0.19 2.36 0.35 3.18 ;
         RECT 2.74 2.36 2.9 3.18 ;
     END
@@ -1349,7 +1348,7 @@ MACRO tspc_platch_pc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0 -0.18 3.36 0.18 ;
         RECT 0.19 0.18 0.35 0.72 ;
         RECT 2.74 0.18 2.9 0.72 ;
     END
@@ -1359,11 +1358,6 @@ MACRO tspc_platch_pc_1
       RECT 0.7 0.37 0.86 1.17 ;
       RECT 0.7 1.17 1.675 1.33 ;
       RECT 1.21 1.33 1.37 2.99 ;
-      RECT 1.72 1.97 3.04 2.13 ;
-      RECT 1.72 2.13 1.88 2.99 ;
-      RECT 2.23 0.37 2.39 1.97 ;
-      RECT 2.88 1.92 3.04 1.97 ;
-      RECT 2.88 2.13 3.04 2.18 ;
   END
 END tspc_platch_pc_1
 

@@ -1,0 +1,188 @@
+"""Functional check of extracted cells against their Verilog models.
+
+A stimulus (events on the input pins, sample times) is derived from the cell's pins and its model:
+combinational cells walk every input combination; clocked cells get a data pattern with every
+transition (0->0, 0->1, 1->1, 1->0) that changes only in the clock phase in which the cell is
+opaque (so precharged nodes see monotonic inputs), and a reset pulse where there is a RESET_B.
+The same stimulus drives ngspice on the extracted netlist and Icarus on the model; the sampled
+outputs must agree."""
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import OmticError, spice
+
+PERIOD = 4e-9       # clock period / time per input vector
+SLEW = 50e-12       # input 0-100 % ramp
+LOAD = "5f"         # on every output
+LOGIC = 0.10        # an output within 10 % of VDD from its rail reads as that level
+DATA = [0, 1, 1, 0, 0, 1, 0, 1]   # every data transition, twice clocked
+
+
+@dataclass
+class Stimulus:
+    events: list = field(default_factory=list)    # (time, pin, 0/1)
+    samples: list = field(default_factory=list)   # times
+    stop: float = 0.0
+
+
+def pins(verilog: str) -> tuple:
+    decl = lambda kind: [p for d, ps in re.findall(r"^\s*(input|output)\s+([^;]+);", verilog, re.M)
+                         if d == kind for p in re.split(r"\s*,\s*", ps.strip())]
+    return decl("input"), decl("output")
+
+
+def opaque_when_high(verilog: str) -> bool:
+    """True for cells that act on CLK falling or are transparent while CLK is low."""
+    return bool(re.search(r"negedge CLK|if \(!CLK\)", verilog.split("specify")[0]))
+
+
+def stimulus(verilog: str) -> Stimulus:
+    ins, _ = pins(verilog)
+    st = Stimulus()
+    if "CLK" not in ins:
+        n = len(ins)
+        for k in range(2 ** n):
+            t = k * PERIOD
+            st.events += [(t, p, (k >> (n - 1 - i)) & 1) for i, p in enumerate(ins)]
+            st.samples.append(t + 0.9 * PERIOD)
+        st.stop = 2 ** n * PERIOD
+        return st
+    data = [p for p in ins if p not in ("CLK", "RESET_B")]
+    change = 0.75 if opaque_when_high(verilog) else 0.25   # mid-phase in which the cell is opaque
+    cycles = len(DATA) + 2
+    for k in range(cycles):
+        t = k * PERIOD
+        st.events += [(t, "CLK", 0), (t + PERIOD / 2, "CLK", 1)]
+        st.samples += [t + 0.45 * PERIOD, t + 0.95 * PERIOD]
+        for p in data:
+            st.events.append((t + change * PERIOD, p, DATA[k % len(DATA)]))
+    if "RESET_B" in ins:
+        # held low for the first cycle, released mid clock-low; pulsed again while Q is 1
+        st.events += [(0.0, "RESET_B", 0), (1.25 * PERIOD, "RESET_B", 1),
+                      (4.25 * PERIOD, "RESET_B", 0), (5.25 * PERIOD, "RESET_B", 1)]
+    st.events.sort(key=lambda e: e[0])
+    st.stop = cycles * PERIOD
+    return st
+
+
+def pwl(events: list, pin: str, vdd: float) -> str:
+    pts, level = [], None
+    for t, p, v in events:
+        if p != pin:
+            continue
+        if level is None:
+            pts.append((0.0, v * vdd))
+        elif v != level:
+            pts += [(t, level * vdd), (t + SLEW, v * vdd)]
+        level = v
+    return " ".join(f"{t:.4g} {v:.4g}" for t, v in pts)
+
+
+def model_outputs(cell, st: Stimulus, run_dir: Path) -> dict:
+    """Icarus on the Verilog model: {output: ['0'|'1'|'x', ...] at the sample times}."""
+    if not shutil.which("iverilog"):
+        raise OmticError("iverilog is not on PATH")
+    text = cell.verilog.read_text()
+    ins, outs = pins(text)
+    marks = sorted([(t, 1, i, None) for i, t in enumerate(st.samples)] +
+                   [(t, 0, p, v) for t, p, v in st.events], key=lambda m: (m[0], m[1]))
+    body, now = [], 0.0
+    for t, kind, a, v in marks:
+        if t > now:
+            body.append(f"    #{(t - now) * 1e9:.4f};")
+            now = t
+        body.append(f"    {a} = 1'b{v};" if kind == 0 else
+                    f'    $display("S {a}{"".join(f" %b" for _ in outs)}", {", ".join(outs)});')
+    tb = (f"`timescale 1ns/1ps\nmodule tb;\n  reg {', '.join(ins)};\n  wire {', '.join(outs)};\n"
+          f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});\n"
+          f"  initial begin\n" + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n") if ins else \
+         (f"`timescale 1ns/1ps\nmodule tb;\n  wire {', '.join(outs)};\n  {cell.name} dut ({', '.join(f'.{p}({p})' for p in outs)});\n"
+          f"  initial begin\n" + "\n".join(body) + "\n    $finish;\n  end\nendmodule\n")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "tb.v").write_text(tb)
+    res = subprocess.run(["iverilog", "-gspecify", "-o", "tb.vvp", "tb.v", str(cell.verilog)], cwd=run_dir,
+                         capture_output=True, text=True)
+    if res.returncode != 0:
+        raise OmticError(f"{cell.name}: Icarus could not compile the model: {res.stderr.strip()[:200]}")
+    res = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=run_dir, capture_output=True, text=True)
+    rows = [ln.split()[1:] for ln in res.stdout.splitlines() if ln.startswith("S ")]
+    if len(rows) != len(st.samples):
+        raise OmticError(f"{cell.name}: the model printed {len(rows)} of {len(st.samples)} samples")
+    return {o: [r[1 + i] for r in rows] for i, o in enumerate(outs)}
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    passed: bool
+    margin: float       # worst distance of a sampled output from its expected rail, fraction of VDD
+    seconds: float
+    detail: str = ""
+
+
+def compare(cell: str, corner: str, spiced: dict, expect: dict, st: Stimulus, vdd: float,
+            free_running: bool) -> tuple:
+    """(passed, worst deviation, detail). A free-running cell (no data input, no reset: its power-up
+    state is unknown) may match the model up to one inversion of its state."""
+    worst, bad = 0.0, []
+    for out, exp in expect.items():
+        v = np.interp(st.samples, spiced["time"], spiced[out])
+        want = [e for e in exp]
+        if free_running:
+            got = ["1" if x > vdd / 2 else "0" for x in v]
+            known = [i for i, e in enumerate(want) if e in "01"]
+            if known and got[known[0]] != want[known[0]]:
+                want = [{"0": "1", "1": "0"}.get(e, e) for e in want]
+        for i, (x, e) in enumerate(zip(v, want)):
+            if e not in "01":
+                continue
+            dev = abs(x - (vdd if e == "1" else 0.0)) / vdd
+            worst = max(worst, dev)
+            if dev > LOGIC:
+                bad.append(f"{out}@{st.samples[i] * 1e9:.2f}ns={x:.3f}V want {e}")
+    return not bad, worst, "; ".join(bad[:3])
+
+
+def check(cell, netlist: Path, corner: str, cfg: dict, run_dir: Path) -> Result:
+    """One cell at one corner: ngspice on the extracted netlist against Icarus on the model."""
+    text = cell.verilog.read_text()
+    ins, outs = pins(text)
+    vdd = cfg["vdd"]
+    t0 = time.time()
+    if not cell.devices():
+        # passive: the extraction must find no device at all
+        devs = [ln for ln in netlist.read_text().splitlines() if ln[:1] in "XxMm"]
+        return Result(cell.name, corner, not devs, 0.0, time.time() - t0,
+                      f"{len(devs)} devices in a passive cell" if devs else "passive: no device extracted")
+    st = stimulus(text) if ins else Stimulus(samples=[0.9 * PERIOD], stop=PERIOD)
+    data = run_dir / "out.txt"
+    deck = spice.render("functional", cell=cell.name, corner=corner, lib=cfg["lib"], netlist=netlist,
+                        temp=cfg["temp"], vdd=vdd, sources={p: pwl(st.events, p, vdd) for p in ins},
+                        ports=cell.ports(), outputs=outs, load=LOAD, step="10p", stop=f"{st.stop:.4g}",
+                        data=data.name, supply_current=not outs)
+    spice.run(deck, run_dir)
+    if not outs:
+        # decap: no DC path between the rails
+        d = spice.read_wrdata(data, ["i"])
+        leak = float(np.max(np.abs(d["i"][len(d["i"]) // 2:])))
+        ok = leak < 1e-6
+        return Result(cell.name, corner, ok, 0.0, time.time() - t0, f"supply current {leak:.3g} A")
+    spiced = spice.read_wrdata(data, outs)
+    expect = model_outputs(cell, st, run_dir)
+    if not ins:
+        # tie cells: the output at its rail within 1 %
+        got = {o: float(np.interp(st.samples[0], spiced["time"], spiced[o])) for o in outs}
+        devs = {o: abs(got[o] - (vdd if expect[o][0] == "1" else 0.0)) / vdd for o in outs}
+        ok = all(d <= 0.01 for d in devs.values())
+        return Result(cell.name, corner, ok, max(devs.values()), time.time() - t0,
+                      ", ".join(f"{o}={got[o]:.4f}V" for o in outs))
+    free = "CLK" in ins and len(ins) == 1
+    ok, worst, detail = compare(cell.name, corner, spiced, expect, st, vdd, free)
+    return Result(cell.name, corner, ok, worst, time.time() - t0, detail)

@@ -1,0 +1,48 @@
+"""ngspice runs with the kit's models: benches from benches/*.sp.j2, one session a bench."""
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ROOT, OmticError, kit
+
+BENCHES = ROOT / "benches"
+
+
+def render(bench: str, **values) -> str:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined)
+    return env.get_template(f"{bench}.sp.j2").render(**values)
+
+
+def run(deck: str, run_dir: Path, timeout: int = 600) -> float:
+    """Run a deck in its own folder beside a copy of the kit's .spiceinit. Returns the wall time."""
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise OmticError("ngspice is not on PATH")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
+    (run_dir / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(kit.root().parent), PDK="ihp-sg13g2")
+    t0 = time.time()
+    res = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=env, capture_output=True, text=True,
+                         timeout=timeout)
+    (run_dir / "ngspice.log").write_text(res.stdout + res.stderr)
+    if res.returncode != 0 or "error" in res.stderr.lower() and "no error" not in res.stderr.lower():
+        raise OmticError(f"ngspice failed in {run_dir} (exit {res.returncode}); see ngspice.log")
+    return time.time() - t0
+
+
+def read_wrdata(path: Path, names: list) -> dict:
+    """wrdata columns come in (time, value) pairs, one pair a vector."""
+    if not path.is_file():
+        raise OmticError(f"ngspice wrote no data {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise OmticError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    out = {"time": data[:, 0]}
+    out.update({n: data[:, 2 * i + 1] for i, n in enumerate(names)})
+    return out
