@@ -3,7 +3,7 @@ import argparse
 import sys
 import time
 
-from . import BUILD, OmticError, cells, kit, template, views
+from . import BUILD, OmticError, cells, extract, functional, kit, template, views
 
 
 def cmd_cells(args):
@@ -29,6 +29,28 @@ def cmd_cells(args):
     print(f"{len(chosen)} cells in {time.time() - t0:.1f} s; GDS: {gds}")
 
 
+def cmd_verify(args):
+    tpl = template.load(args.template)
+    kit.root()
+    chosen = cells.select(args.cell)
+    corners = functional.corners(tpl, args.corner)
+    t0 = time.time()
+    out = BUILD / tpl.name
+    gds = out / "cells.gds"
+    cells.build(tpl, chosen, gds)
+    netlists = extract.extract(tpl, gds, chosen, out / "extract")
+    print(f"extracted {len(chosen)} cells in {time.time() - t0:.1f} s")
+    results = functional.run_all(tpl, chosen, netlists, corners, out / "verify")
+    for r in results:
+        print(f"{r.cell:18s} {r.corner:5s} {'PASS' if r.passed else 'FAIL'}  worst {100 * r.margin:5.2f} % VDD"
+              f"  {r.seconds:5.1f} s  {r.detail}")
+    report = out / "verify.md"
+    report.write_text(functional.report(results, time.time() - t0))
+    failed = [r for r in results if not r.passed]
+    print(f"{len(results) - len(failed)} passed, {len(failed)} failed in {time.time() - t0:.1f} s; report: {report}")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="omtic", description="omtic standard cells for IHP SG13G2")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -36,13 +58,17 @@ def main(argv=None):
     p.add_argument("--template", default="t336")
     p.add_argument("cell", nargs="*", help="cells to build (default: all)")
     p.set_defaults(func=cmd_cells)
+    p = sub.add_parser("verify", help="extract every cell (Magic C+R) and check it in ngspice against its model")
+    p.add_argument("--template", default="t336")
+    p.add_argument("--corner", default="typ,slow", help="comma-separated corners of template.yml")
+    p.add_argument("cell", nargs="*", help="cells to check (default: all)")
+    p.set_defaults(func=cmd_verify)
     args = ap.parse_args(argv)
     try:
-        args.func(args)
+        return args.func(args) or 0
     except OmticError as e:
         print(f"omtic: error: {e}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

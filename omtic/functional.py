@@ -186,3 +186,34 @@ def check(cell, netlist: Path, corner: str, cfg: dict, run_dir: Path) -> Result:
     free = "CLK" in ins and len(ins) == 1
     ok, worst, detail = compare(cell.name, corner, spiced, expect, st, vdd, free)
     return Result(cell.name, corner, ok, worst, time.time() - t0, detail)
+
+
+def corners(tpl, spec: str) -> list:
+    """'typ,slow' -> ['typ', 'slow'], each a corner of the template."""
+    names = [c.strip() for c in spec.split(",") if c.strip()]
+    if not names:
+        raise OmticError("no corner given")
+    for c in names:
+        if c not in tpl["corners"]:
+            raise OmticError(f"unknown corner '{c}' (template {tpl.name} has: {', '.join(tpl['corners'])})")
+    return names
+
+
+def run_all(tpl, cells: list, netlists: dict, names: list, run_dir: Path, jobs: int = 0) -> list:
+    """Every cell at every corner, in parallel (one ngspice session each)."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    todo = [(c, k) for c in cells for k in names]
+    with ThreadPoolExecutor(jobs or os.cpu_count() or 2) as pool:
+        return list(pool.map(lambda ck: check(ck[0], netlists[ck[0].name], ck[1], tpl["corners"][ck[1]],
+                                              run_dir / ck[0].name / ck[1]), todo))
+
+
+def report(results: list, seconds: float) -> str:
+    rows = ["# Functional check after extraction (Magic C+R, ngspice) against the Verilog models", "",
+            "| cell | corner | result | worst output deviation (% VDD) | sim time (s) | note |",
+            "|---|---|---|---|---|---|"]
+    rows += [f"| {r.cell} | {r.corner} | {'PASS' if r.passed else 'FAIL'} | {100 * r.margin:.2f} | "
+             f"{r.seconds:.1f} | {r.detail} |" for r in results]
+    rows += ["", f"{sum(r.passed for r in results)} of {len(results)} passed in {seconds:.0f} s wall time."]
+    return "\n".join(rows) + "\n"

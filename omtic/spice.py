@@ -26,7 +26,10 @@ def run(deck: str, run_dir: Path, timeout: int = 600) -> float:
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", run_dir / ".spiceinit")
     (run_dir / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(kit.root().parent), PDK="ihp-sg13g2")
+    # one thread a session, sleeping not spinning when idle: sessions run side by side, and
+    # spinning OpenMP threads of parallel sessions slow each other down a hundredfold
+    env = dict(os.environ, PDK_ROOT=str(kit.root().parent), PDK="ihp-sg13g2",
+               OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     t0 = time.time()
     res = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=env, capture_output=True, text=True,
                          timeout=timeout)

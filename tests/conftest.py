@@ -34,3 +34,9 @@ def drc_result(tpl, lib, gds):
 @pytest.fixture(scope="session")
 def lvs_result(tpl, lib, gds):
     return verify.lvs(tpl, gds, list(lib.values()), lib, OUT / "lvs")
+
+
+@pytest.fixture(scope="session")
+def netlists(tpl, lib, gds):
+    from omtic import extract
+    return extract.extract(tpl, gds, list(lib.values()), OUT / "extract")

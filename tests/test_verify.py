@@ -1,0 +1,64 @@
+"""Every cell works after extraction (Magic C+R, ngspice at typ and slow) as its Verilog model says;
+damaged extracted netlists are caught."""
+
+import pytest
+
+from omtic import functional
+
+from conftest import OUT
+
+
+@pytest.fixture(scope="session")
+def results(tpl, lib, netlists):
+    return functional.run_all(tpl, list(lib.values()), netlists, ["typ", "slow"], OUT / "verify")
+
+
+def test_every_cell_passes_at_typ_and_slow(results, lib):
+    assert {(r.cell, r.corner) for r in results} == {(n, k) for n in lib for k in ("typ", "slow")}
+    failed = [f"{r.cell}/{r.corner}: {r.detail}" for r in results if not r.passed]
+    assert not failed, failed
+    (OUT / "verify.md").write_text(functional.report(results, sum(r.seconds for r in results)))
+
+
+def damaged_check(tpl, lib, netlists, name, edit, tag):
+    text = edit(netlists[name].read_text())
+    assert text != netlists[name].read_text()
+    bad = OUT / "faults" / f"{tag}.spice"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text)
+    return functional.check(lib[name], bad, "typ", tpl["corners"]["typ"], OUT / "faults" / tag)
+
+
+def test_swapped_inputs_fail(tpl, lib, netlists):
+    """tspc_dffp_1 with D and CLK exchanged at its subcircuit pins."""
+    swap = lambda t: t.replace(".subckt tspc_dffp_1 Q CLK D ", ".subckt tspc_dffp_1 Q D CLK ")
+    assert not damaged_check(tpl, lib, netlists, "tspc_dffp_1", swap, "dffp_swap").passed
+
+
+def precharged_node(text: str) -> str:
+    """The node a CLK-gated PMOS ties to VDD (stage 2's b)."""
+    for ln in text.splitlines():
+        f = ln.split()
+        if f and f[0][0] in "Xx" and "sg13_lv_pmos" in f and f[2] == "CLK" and "VDD" in (f[1], f[3]):
+            return f[3] if f[1] == "VDD" else f[1]
+    raise AssertionError("no precharged node")
+
+
+def test_inner_node_cut_fails(tpl, lib, netlists):
+    """tspc_dffp_1 with node b open between stage 2 and the stage-3 gates."""
+    def cut(t):
+        b = precharged_node(t)
+        out = []
+        for ln in t.splitlines():
+            f = ln.split()
+            if f and f[0][0] in "Xx" and len(f) > 2 and f[2] == b:
+                f[2] = "b_cut"
+                ln = " ".join(f)
+            out.append(ln)
+        return "\n".join(out) + "\n"
+    assert not damaged_check(tpl, lib, netlists, "tspc_dffp_1", cut, "dffp_bcut").passed
+
+
+def test_bad_corner_is_one_line_error(tpl):
+    with pytest.raises(Exception, match="unknown corner 'ff2'"):
+        functional.corners(tpl, "typ,ff2")

@@ -72,5 +72,19 @@ Icarus ignores timing checks and warns; the CLK->Q paths are always there.
   a buffer's A and X labels swapped (LVS), a LEF pin moved off its shape (LEF check);
 - bad input (unknown template or cell, missing kit) exits 2 with one line and leaves views/ alone.
 
+## After extraction (`omtic verify [CELL...] --corner typ,slow`)
+
+Magic (the kit's magicrc, run-time copy in build/) extracts every cell in its tap row with C and R
+(`omtic/extract.tcl`); ngspice (the kit's `.spiceinit`, `cornerMOSlv.lib`; typ = mos_tt 1.2 V 27 C,
+slow = mos_ss 1.08 V 125 C, fast = mos_ff 1.32 V -40 C, in template.yml) runs `benches/functional.sp.j2`
+on it, one session a cell and corner, in parallel (`OMP_WAIT_POLICY=passive`: spinning OpenMP
+threads of side-by-side sessions slow each other down a hundredfold). The same stimulus drives
+Icarus on the Verilog model; outputs sampled before every clock edge must sit within 10 % of VDD
+of the model's level. Combinational cells walk every input combination; clocked cells see every
+data transition, changed only in the phase in which the cell is opaque, and RESET_B pulses; tie
+outputs must sit within 1 % of their rail, decap_4 draw under 1 uA, tap and fill extract to no
+device. One line a cell and corner, a table in build/t336/verify.md; exit 1 on any FAIL.
+All 24 cells at typ and slow: about 5 s on 8 cores.
+
 Views: `views/omtic_t336.lef` (SITE + macros), `views/omtic_t336.tracks` (make_tracks),
 `views/omtic_t336_tapcell.tcl` (tap pitch), `views/omtic_t336_area.md` (area beside the kit).
