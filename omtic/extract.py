@@ -1,5 +1,4 @@
 """Magic extraction (C and R) of each cell in its tap row, as a subcircuit with the CDL's pins."""
-import os
 import re
 import shutil
 import subprocess
@@ -8,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import OmticError, arrays, kit
+from . import OmticError, arrays, cores, kit
 from .template import Template
 
 TCL = Path(__file__).with_name("extract.tcl")
@@ -77,5 +76,5 @@ def extract(tpl: Template, gds: Path, cells: list, run_dir: Path, jobs: int = 0)
         out.write_text(as_subckt(raw.read_text(), c))
         return c.name, out
 
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(jobs or cores()) as pool:
         return dict(pool.map(one, cells))

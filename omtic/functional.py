@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import OmticError, spice
+from . import OmticError, cores, spice
 
 PERIOD = 4e-9       # clock period / time per input vector
 SLEW = 50e-12       # input 0-100 % ramp
@@ -201,10 +201,9 @@ def corners(tpl, spec: str) -> list:
 
 def run_all(tpl, cells: list, netlists: dict, names: list, run_dir: Path, jobs: int = 0) -> list:
     """Every cell at every corner, in parallel (one ngspice session each)."""
-    import os
     from concurrent.futures import ThreadPoolExecutor
     todo = [(c, k) for c in cells for k in names]
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(jobs or cores()) as pool:
         return list(pool.map(lambda ck: check(ck[0], netlists[ck[0].name], ck[1], tpl["corners"][ck[1]],
                                               run_dir / ck[0].name / ck[1]), todo))
 

@@ -1,11 +1,10 @@
 """Checks of built cells: kit DRC on arrangements, kit LVS against the hand-written CDL, XOR against kit cells."""
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 
-from . import arrays, kit
+from . import arrays, cores, kit
 from .template import Template
 
 XOR_LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
@@ -83,7 +82,7 @@ def lvs(tpl: Template, gds: Path, cells: list, lib: dict, run_dir: Path, jobs: i
         cdl = lvs_netlist(c, arrays.row_of(c.name, tap, probes), lib, run_dir / f"row_{c.name}.cdl")
         return c.name, kit.lvs(rows, cdl, f"row_{c.name}", d)
 
-    with ThreadPoolExecutor(jobs or os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(jobs or cores()) as pool:
         return dict(pool.map(one, cells))
 
 
