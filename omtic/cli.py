@@ -37,7 +37,8 @@ def cmd_verify(args):
     t0 = time.time()
     out = BUILD / tpl.name
     gds = out / "cells.gds"
-    cells.build(tpl, chosen, gds)
+    tap = cells.select([tpl["tap"]["cell"]])
+    cells.build(tpl, chosen + [t for t in tap if t not in chosen], gds)
     netlists = extract.extract(tpl, gds, chosen, out / "extract")
     print(f"extracted {len(chosen)} cells in {time.time() - t0:.1f} s")
     results = functional.run_all(tpl, chosen, netlists, corners, out / "verify")

@@ -55,13 +55,17 @@ def stimulus(verilog: str) -> Stimulus:
         return st
     data = [p for p in ins if p not in ("CLK", "RESET_B")]
     change = 0.75 if opaque_when_high(verilog) else 0.25   # mid-phase in which the cell is opaque
-    cycles = len(DATA) + 2
+    n = len(data)
+    # one data pin: the DATA pattern; several: every combination, twice, in counting order
+    pattern = DATA if n == 1 else [k % 2 ** n for k in range(2 ** (n + 1))]
+    cycles = len(pattern) + 2
     for k in range(cycles):
         t = k * PERIOD
         st.events += [(t, "CLK", 0), (t + PERIOD / 2, "CLK", 1)]
         st.samples += [t + 0.45 * PERIOD, t + 0.95 * PERIOD]
-        for p in data:
-            st.events.append((t + change * PERIOD, p, DATA[k % len(DATA)]))
+        word = pattern[k % len(pattern)]
+        for i, p in enumerate(data):
+            st.events.append((t + change * PERIOD, p, word if n == 1 else (word >> (n - 1 - i)) & 1))
     if "RESET_B" in ins:
         # held low for the first cycle, released mid clock-low; pulsed again while Q is 1
         st.events += [(0.0, "RESET_B", 0), (1.25 * PERIOD, "RESET_B", 1),

@@ -375,6 +375,158 @@ MACRO clkbuf_8
   END
 END clkbuf_8
 
+MACRO dom_and2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dom_and2_1 0 0 ;
+  SIZE 4.32 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 0.89 1.51 1.195 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.04 1.745 1.305 2.085 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 0.905 0.605 0.97 ;
+        RECT 0.135 0.97 0.655 1.13 ;
+        RECT 0.135 1.13 0.605 1.195 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.57 1.82 2.73 1.87 ;
+        RECT 2.57 1.87 3.93 2.03 ;
+        RECT 2.57 2.03 2.73 2.08 ;
+        RECT 3.77 0.46 3.93 1.325 ;
+        RECT 3.77 1.325 4.185 1.615 ;
+        RECT 3.77 1.615 3.93 1.87 ;
+        RECT 3.77 2.03 3.93 2.96 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 4.32 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+        RECT 3.26 2.36 3.42 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 4.32 0.18 ;
+        RECT 0.19 0.18 0.35 0.72 ;
+        RECT 3.26 0.18 3.42 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 1.39 3.56 1.55 ;
+      RECT 0.7 1.55 0.86 2.99 ;
+      RECT 1.72 0.37 1.88 1.39 ;
+      RECT 2.23 1.55 2.39 2.99 ;
+      RECT 3.4 1.34 3.56 1.39 ;
+      RECT 3.4 1.55 3.56 1.6 ;
+  END
+END dom_and2_1
+
+MACRO dom_buf_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dom_buf_1 0 0 ;
+  SIZE 3.84 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.04 1.745 1.305 2.085 ;
+    END
+  END A
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 0.905 0.605 0.97 ;
+        RECT 0.135 0.97 0.655 1.13 ;
+        RECT 0.135 1.13 0.605 1.195 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.06 1.82 2.22 1.87 ;
+        RECT 2.06 1.87 3.42 2.03 ;
+        RECT 2.06 2.03 2.22 2.08 ;
+        RECT 3.26 0.46 3.42 1.325 ;
+        RECT 3.26 1.325 3.705 1.615 ;
+        RECT 3.26 1.615 3.42 1.87 ;
+        RECT 3.26 2.03 3.42 2.96 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 3.84 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+        RECT 2.75 2.36 2.91 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 3.84 0.18 ;
+        RECT 0.19 0.18 0.35 0.72 ;
+        RECT 2.75 0.18 2.91 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 1.39 3.05 1.55 ;
+      RECT 0.7 1.55 0.86 2.99 ;
+      RECT 1.21 0.37 1.37 1.39 ;
+      RECT 1.72 1.55 1.88 2.99 ;
+      RECT 2.89 1.34 3.05 1.39 ;
+      RECT 2.89 1.55 3.05 1.6 ;
+  END
+END dom_buf_1
+
 MACRO inv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
