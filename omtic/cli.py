@@ -3,7 +3,7 @@ import argparse
 import sys
 import time
 
-from . import BUILD, OmticError, cells, extract, functional, kit, template, views
+from . import BUILD, OmticError, cells, extract, functional, kit, qa, retention, template, views
 
 
 def cmd_cells(args):
@@ -36,10 +36,7 @@ def cmd_verify(args):
     corners = functional.corners(tpl, args.corner)
     t0 = time.time()
     out = BUILD / tpl.name
-    gds = out / "cells.gds"
-    tap = cells.select([tpl["tap"]["cell"]])
-    cells.build(tpl, chosen + [t for t in tap if t not in chosen], gds)
-    netlists = extract.extract(tpl, gds, chosen, out / "extract")
+    gds, netlists = _extracted(tpl, chosen)
     print(f"extracted {len(chosen)} cells in {time.time() - t0:.1f} s")
     results = functional.run_all(tpl, chosen, netlists, corners, out / "verify")
     for r in results:
@@ -50,6 +47,47 @@ def cmd_verify(args):
     failed = [r for r in results if not r.passed]
     print(f"{len(results) - len(failed)} passed, {len(failed)} failed in {time.time() - t0:.1f} s; report: {report}")
     return 1 if failed else 0
+
+
+def _extracted(tpl, chosen):
+    out = BUILD / tpl.name
+    gds = out / "cells.gds"
+    tap = cells.select([tpl["tap"]["cell"]])
+    cells.build(tpl, chosen + [t for t in tap if t not in chosen], gds)
+    return gds, extract.extract(tpl, gds, chosen, out / "extract")
+
+
+def cmd_retention(args):
+    tpl = template.load(args.template)
+    kit.root()
+    chosen = cells.select(args.cell)
+    t0 = time.time()
+    _, netlists = _extracted(tpl, chosen)
+    todo = [c for c in chosen if retention.unkept(netlists[c.name])]
+    for c in todo:
+        t1 = time.time()
+        doc = retention.document(c, netlists[c.name], tpl["corners"]["typ"], BUILD / tpl.name / "retention")
+        retention.write(c, doc)
+        mark = lambda n, t: (">" if n[f"typ_{t}C_lower_bound"] else "") + f"{n[f'typ_{t}C_ns']:g} ns at {t} C"
+        print(f"{c.name:18s} " + "; ".join(f"{n['node']}: {mark(n, 27)}, {mark(n, 125)}" for n in doc["nodes"])
+              + f"  ({time.time() - t1:.0f} s)")
+    print(f"{len(todo)} cells with dynamic nodes and no keeper documented in {time.time() - t0:.0f} s")
+
+
+def cmd_qa(args):
+    tpl = template.load(args.template)
+    kit.root()
+    chosen = cells.select(args.cell)
+    gds = BUILD / tpl.name / "cells.gds"
+    tap = cells.select([tpl["tap"]["cell"]])
+    cells.build(tpl, chosen + [t for t in tap if t not in chosen], gds)
+    results = qa.run(tpl, gds, chosen, cells.discover(), BUILD / tpl.name / "qa")
+    for name, r in results.items():
+        print(f"{name:18s} {'PASS' if r['passed'] else 'FAIL'}  {r['summary']}")
+    if not args.cell:
+        views.write({f"{tpl.library}_dynamic_nodes.md": qa.report(results)})
+        print(f"wrote views/{tpl.library}_dynamic_nodes.md")
+    return 0 if all(r["passed"] for r in results.values()) else 1
 
 
 def main(argv=None):
@@ -64,6 +102,14 @@ def main(argv=None):
     p.add_argument("--corner", default="typ,slow", help="comma-separated corners of template.yml")
     p.add_argument("cell", nargs="*", help="cells to check (default: all)")
     p.set_defaults(func=cmd_verify)
+    p = sub.add_parser("retention", help="measure retention of dynamic nodes without keeper, write <cell>.retention.yml")
+    p.add_argument("--template", default="t336")
+    p.add_argument("cell", nargs="*")
+    p.set_defaults(func=cmd_retention)
+    p = sub.add_parser("qa", help="run the dynamic-node QA deck (qa/dynamic_nodes.rb) on every cell")
+    p.add_argument("--template", default="t336")
+    p.add_argument("cell", nargs="*")
+    p.set_defaults(func=cmd_qa)
     args = ap.parse_args(argv)
     try:
         return args.func(args) or 0

@@ -34,7 +34,9 @@ def run(deck: str, run_dir: Path, timeout: int = 600) -> float:
     res = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=env, capture_output=True, text=True,
                          timeout=timeout)
     (run_dir / "ngspice.log").write_text(res.stdout + res.stderr)
-    if res.returncode != 0 or "error" in res.stderr.lower() and "no error" not in res.stderr.lower():
+    # a measurement that finds no crossing is the bench's to judge, not a failed run
+    errors = [ln for ln in res.stderr.splitlines() if "error" in ln.lower() and "measure" not in ln.lower()]
+    if res.returncode != 0 or errors:
         raise OmticError(f"ngspice failed in {run_dir} (exit {res.returncode}); see ngspice.log")
     return time.time() - t0
 

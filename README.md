@@ -48,6 +48,7 @@ klayout -zz -r macros/build.rb -rd template=build/t336/template.json -rd cells=c
 |---|---|
 | inv, buf, clkbuf | inv_1/2/4, buf_2/4, clkbuf_1/2/4/8 (Wp/Wn ~2.2, balanced edges) |
 | tie, phys | tiehi, tielo, tap (CORE WELLTAP), fill_1/2/4, decap_4 (L = 1 um gate caps) |
+| domino | dom_buf_1, dom_and2_1 (footed, keeper of length 0.65 um, `macros/domino.rb`) |
 | tspc | tspc_dffp_1, tspc_dffn_1, tspc_dffr_1 (async active-low RESET_B, release while CLK is low), tspc_div2_1, tspc_nlatch_pc_1, tspc_platch_pc_1, tspc_nlatch_1, tspc_platch_1 |
 
 The TSPC cells share one layout generator, `macros/tspc.rb` (the Yuan-Svensson flip-flop of
@@ -85,6 +86,18 @@ data transition, changed only in the phase in which the cell is opaque, and RESE
 outputs must sit within 1 % of their rail, decap_4 draw under 1 uA, tap and fill extract to no
 device. One line a cell and corner, a table in build/t336/verify.md; exit 1 on any FAIL.
 All 24 cells at typ and slow: about 5 s on 8 cores.
+
+## Dynamic nodes (`omtic qa`, `omtic retention`)
+
+`qa/dynamic_nodes.rb` (KLayout Ruby) reads the netlist the kit's LVS extracts from a layout and
+reports every dynamic node: precharged (predischarged) by a clocked PMOS (NMOS), evaluated by the
+other device type, with no static path to the other rail. Each needs a keeper (a device to the
+precharge rail gated by the node's own inverter) or a documented retention time in the cell's
+`<cell>.retention.yml`, written by `omtic retention`: the extracted node left floating at its
+level in the evaluate phase (worst input setting, no keeper) until it loses 10 % of VDD, typ
+models at 27 C and 125 C, up to 1 ms (beyond: a lower bound, marked). `omtic qa` runs the deck on
+every cell and writes `views/omtic_t336_dynamic_nodes.md`. The domino cells have keepers; the
+precharged TSPC cells document node b.
 
 Views: `views/omtic_t336.lef` (SITE + macros), `views/omtic_t336.tracks` (make_tracks),
 `views/omtic_t336_tapcell.tcl` (tap pitch), `views/omtic_t336_area.md` (area beside the kit).

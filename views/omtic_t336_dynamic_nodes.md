@@ -1,0 +1,33 @@
+# Dynamic nodes (qa/dynamic_nodes.rb on the layout netlist)
+
+A dynamic node is precharged (predischarged) by a clocked device, evaluated by the other
+device type and has no static path to the other rail; it needs a keeper or a retention time.
+
+| cell | result | dynamic nodes |
+|---|---|---|
+| buf_2 | PASS | none |
+| buf_4 | PASS | none |
+| clkbuf_1 | PASS | none |
+| clkbuf_2 | PASS | none |
+| clkbuf_4 | PASS | none |
+| clkbuf_8 | PASS | none |
+| decap_4 | PASS | none |
+| dom_and2_1 | PASS | $6 dynamic (precharged): keeper |
+| dom_buf_1 | PASS | $5 dynamic (precharged): keeper |
+| fill_1 | PASS | none |
+| fill_2 | PASS | none |
+| fill_4 | PASS | none |
+| inv_1 | PASS | none |
+| inv_2 | PASS | none |
+| inv_4 | PASS | none |
+| tap | PASS | none |
+| tiehi | PASS | none |
+| tielo | PASS | none |
+| tspc_dffn_1 | PASS | $8 dynamic: no keeper, retention (b) 16600.0 ns at 27 C, 411.0 ns at 125 C |
+| tspc_dffp_1 | PASS | $8 dynamic: no keeper, retention (b) 89300.0 ns at 27 C, >1000000.0 ns at 125 C |
+| tspc_dffr_1 | PASS | $4 dynamic: no keeper, retention (b) 87500.0 ns at 27 C, >1000000.0 ns at 125 C |
+| tspc_div2_1 | PASS | $7 dynamic: no keeper, retention (b) 14200.0 ns at 27 C, 287.0 ns at 125 C |
+| tspc_nlatch_1 | PASS | none |
+| tspc_nlatch_pc_1 | PASS | $6 dynamic: no keeper, retention (b) 90700.0 ns at 27 C, >1000000.0 ns at 125 C |
+| tspc_platch_1 | PASS | none |
+| tspc_platch_pc_1 | PASS | $6 dynamic: no keeper, retention (b) 17500.0 ns at 27 C, 420.0 ns at 125 C |
