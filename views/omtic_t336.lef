@@ -455,6 +455,94 @@ MACRO dom_and2_1
   END
 END dom_and2_1
 
+MACRO dom_and3_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dom_and3_1 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 0.89 2.02 1.195 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.095 1.745 1.625 2.035 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.955 0.89 1.305 1.195 ;
+    END
+  END C
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 0.905 0.605 0.97 ;
+        RECT 0.135 0.97 0.655 1.13 ;
+        RECT 0.135 1.13 0.605 1.195 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.08 1.82 3.24 1.87 ;
+        RECT 3.08 1.87 4.44 2.03 ;
+        RECT 3.08 2.03 3.24 2.08 ;
+        RECT 4.28 0.46 4.44 1.325 ;
+        RECT 4.28 1.325 4.665 1.615 ;
+        RECT 4.28 1.615 4.44 1.87 ;
+        RECT 4.28 2.03 4.44 2.96 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 4.8 3.54 ;
+        RECT 0.19 2.36 0.35 3.18 ;
+        RECT 3.77 2.36 3.93 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 4.8 0.18 ;
+        RECT 0.19 0.18 0.35 0.72 ;
+        RECT 3.77 0.18 3.93 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.7 1.39 4.07 1.55 ;
+      RECT 0.7 1.55 0.86 2.99 ;
+      RECT 2.23 0.37 2.39 1.39 ;
+      RECT 2.74 1.55 2.9 2.99 ;
+      RECT 3.91 1.34 4.07 1.39 ;
+      RECT 3.91 1.55 4.07 1.6 ;
+  END
+END dom_and3_1
+
 MACRO dom_buf_1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -526,6 +614,85 @@ MACRO dom_buf_1
       RECT 2.89 1.55 3.05 1.6 ;
   END
 END dom_buf_1
+
+MACRO dom_or2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dom_or2_1 0 0 ;
+  SIZE 4.8 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.53 0.885 0.825 1.195 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 0.89 2.02 1.195 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.04 1.745 1.305 2.085 ;
+    END
+  END CLK
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.08 1.82 3.24 1.87 ;
+        RECT 3.08 1.87 4.44 2.03 ;
+        RECT 3.08 2.03 3.24 2.08 ;
+        RECT 4.28 0.46 4.44 1.325 ;
+        RECT 4.28 1.325 4.665 1.615 ;
+        RECT 4.28 1.615 4.44 1.87 ;
+        RECT 4.28 2.03 4.44 2.96 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 4.8 3.54 ;
+        RECT 1.21 2.36 1.37 3.18 ;
+        RECT 3.77 2.36 3.93 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 4.8 0.18 ;
+        RECT 1.21 0.18 1.37 0.72 ;
+        RECT 3.77 0.18 3.93 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.37 0.35 1.39 ;
+      RECT 0.19 1.39 4.07 1.55 ;
+      RECT 0.7 1.55 0.86 2.99 ;
+      RECT 2.23 0.37 2.39 1.39 ;
+      RECT 2.74 1.55 2.9 2.99 ;
+      RECT 3.91 1.34 4.07 1.39 ;
+      RECT 3.91 1.55 4.07 1.6 ;
+  END
+END dom_or2_1
 
 MACRO inv_1
   CLASS CORE ;

@@ -13,7 +13,9 @@ device type and has no static path to the other rail; it needs a keeper or a ret
 | clkbuf_8 | PASS | none |
 | decap_4 | PASS | none |
 | dom_and2_1 | PASS | $6 dynamic (precharged): keeper |
+| dom_and3_1 | PASS | $8 dynamic (precharged): keeper |
 | dom_buf_1 | PASS | $5 dynamic (precharged): keeper |
+| dom_or2_1 | PASS | $6 dynamic (precharged): keeper |
 | fill_1 | PASS | none |
 | fill_2 | PASS | none |
 | fill_4 | PASS | none |
