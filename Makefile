@@ -12,7 +12,7 @@ install:
 	@t0=$$(date +%s); \
 	$(PY) -m pip install -q --disable-pip-version-check -e . 2>&1 | grep -v -i "warning: running pip as" || true; \
 	$(PY) -c "import klayout.db, numpy, scipy, matplotlib, jinja2, liberty, yaml, pytest" && \
-	for t in klayout iverilog; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done; \
+	for t in klayout magic ngspice iverilog vvp; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done; \
 	echo "stage install: $$(( $$(date +%s) - t0 )) s"
 
 cells: install

@@ -1,8 +1,8 @@
 # omtic
 
 An open standard-cell library and shuttle test chip for IHP SG13G2 (130 nm): an 8-track cell
-template `t336`, static template cells, and (to come) TSPC and domino cells with the
-measurements that show where single-phase dynamic logic fails as the clock edge slows.
+template `t336`, static template cells, TSPC and domino cells, and (to come) the measurements
+that show where single-phase dynamic logic fails as the clock edge slows.
 
 ## Set-up on a fresh machine
 
@@ -12,7 +12,7 @@ make test      # installs, then runs the test suite (what CI runs, via .ci/run)
 ```
 
 Needs `PDK_ROOT` (holding `ihp-sg13g2`) and `PYTHON_EXE` (the Python that runs the kit's
-`run_drc.py`/`run_lvs.py`), klayout and iverilog on PATH. Python packages come from PyPI through
+`run_drc.py`/`run_lvs.py`), klayout, magic, ngspice and iverilog on PATH. Python packages come from PyPI through
 `make install` (`pip install -e .`): klayout, numpy, scipy, matplotlib, jinja2, liberty-parser,
 pyyaml, pytest.
 
@@ -59,6 +59,15 @@ every Metal1 label of the top cell a port. tspc_div2_1 closes its qn-to-D loop o
 strap (in the LEF OBS): every Metal1 band track is taken where the loop would cross.
 Verilog timing checks (`$setuphold`, `$recrem`) sit behind `` `ifdef OMTIC_TIMING_CHECKS``:
 Icarus ignores timing checks and warns; the CLK->Q paths are always there.
+
+## Commands
+
+| command | does |
+|---|---|
+| `omtic cells [CELL...]` | build the cells (one GDS, build/t336/cells.gds); with no cell named, write the views |
+| `omtic verify [CELL...] --corner typ,slow` | Magic extraction and functional check after extraction |
+| `omtic qa [CELL...]` | dynamic-node QA deck; with no cell named, write its report |
+| `omtic retention [CELL...]` | measure and write `<cell>.retention.yml` for dynamic nodes without keeper (about 2 min) |
 
 ## Verification (`make test`)
 
