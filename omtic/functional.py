@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -205,7 +206,6 @@ def corners(tpl, spec: str) -> list:
 
 def run_all(tpl, cells: list, netlists: dict, names: list, run_dir: Path, jobs: int = 0) -> list:
     """Every cell at every corner, in parallel (one ngspice session each)."""
-    from concurrent.futures import ThreadPoolExecutor
     todo = [(c, k) for c in cells for k in names]
     with ThreadPoolExecutor(jobs or cores()) as pool:
         return list(pool.map(lambda ck: check(ck[0], netlists[ck[0].name], ck[1], tpl["corners"][ck[1]],

@@ -22,8 +22,10 @@ def deck(netlist: Path, retention: list, report: Path) -> dict:
     return {"passed": lines[-1] == "QA PASS", "lines": lines[:-1], "summary": lines[-2] if len(lines) > 1 else ""}
 
 
-def run(tpl, gds: Path, chosen: list, lib: dict, run_dir: Path) -> dict:
-    verify.lvs(tpl, gds, chosen, lib, run_dir)
+def run(tpl, gds: Path, chosen: list, lib: dict, run_dir: Path, extracted: bool = False) -> dict:
+    """extracted: run_dir already holds a kit LVS run of these cells (verify.lvs); else run it."""
+    if not extracted:
+        verify.lvs(tpl, gds, chosen, lib, run_dir)
     out = {}
     for c in chosen:
         nets = list((run_dir / c.name).glob("*_extracted.cir"))

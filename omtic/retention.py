@@ -3,11 +3,10 @@ precharge level in the evaluate phase, takes to lose 10 % of VDD (typ models, 27
 Written to cells/<family>/<cell>/<cell>.retention.yml, which the QA deck reads."""
 import itertools
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import yaml
-
-from concurrent.futures import ThreadPoolExecutor
 
 from . import OmticError, cores, spice
 from .functional import pins, pwl

@@ -11,8 +11,9 @@ from test_faults import damaged
 
 
 @pytest.fixture(scope="session")
-def qa_results(tpl, lib, gds):
-    return qa.run(tpl, gds, list(lib.values()), lib, OUT / "qa")
+def qa_results(tpl, lib, gds, lvs_result):
+    """On the netlists the LVS test extracted (conftest's lvs_result, run in OUT/lvs)."""
+    return qa.run(tpl, gds, list(lib.values()), lib, OUT / "lvs", extracted=True)
 
 
 def test_every_dynamic_node_kept_or_documented(qa_results):
