@@ -104,3 +104,98 @@ module Omtic
     xs
   end
 end
+
+module Omtic
+  # Domino 2:1 multiplexer: Y = S ? A1 : A0 while CLK is high. Two footed branches
+  # dyn [A0] m0 [SN] x0 [CLK] VSS [CLK] x1 [S] m1 [A1] dyn, the precharge PMOS under the second
+  # foot's gate, SN = !S from a static inverter at the left edge, keeper and output inverter at the
+  # right as in domino(). dyn takes T2 and SN T3 (left half); S crosses to its branch on a Metal2
+  # strap, since the p dyn column blocks T3 and the n dyn column T1.
+  def self.domino_mux2(c, wn: 0.42, wp: 0.64, kl: 0.65, wi: [0.42, 0.64])
+    r = R
+    vss = T['rails']['vss']
+    vdd = T['rails']['vdd']
+    xs = c.mos_row(FIRST_COL, [
+      [:sd, 'SN', 'SN'], [:g, wn, wp], [:sd, vss, vdd],                       # 0-2 SN = !S
+      [:g, nil, nil],                                                         # 3 strip gap
+      [:sd, 'dyn', nil], [:g, wn, nil], [:sd, nil, nil], [:g, wn, nil],       # 4-7 A0, SN
+      [:sd, nil, nil], [:g, wn, nil], [:sd, vss, vdd], [:g, wn, wp],          # 8-11 CLK, CLK
+      [:sd, nil, 'dyn'], [:g, wn, nil], [:sd, nil, nil], [:g, wn, nil],       # 12-15 S, A1
+      [:sd, 'dyn', nil],                                                      # 16
+      [:g, nil, nil], [:sd, nil, 'dyn'], [:g, nil, wi[1], { l: kl }],         # 17-19 keeper
+      [:sd, vss, vdd], [:g, *wi], [:sd, 'Y', 'Y']                             # 20-22 inverter
+    ])
+    ntop = T['nmos']['y0'] + wn
+    pbot = T['pmos']['y1'] - wp
+    g = r['Gat_a'] / 2
+    e = c.pad_size / 2
+    cnt = r['Cnt_a']
+    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
+    n_in = T['nmos']['y0'] + r['Cnt_c']
+    p_in = T['pmos']['y1'] - r['Cnt_c']
+    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
+    after = ->(i) { c.snap_up(xs[i] + cnt + r['M1_b']) }
+    before = ->(i) { c.snap_up(xs[i - 2] + g + r['Gat_b'] + e) }
+    hx = r['V1_a'] / 2 + r['V1_c']
+    hy = r['V1_a'] / 2 + r['V1_c1']
+    # one Metal1 box over pad and pin landing, widened to M1.d towards grow (:left / :right): the
+    # band above is dyn's and the contacts below are too near to lengthen it
+    pin_box = lambda do |name, xp, yp, xpad, ypad, grow|
+      x1, x2 = [xp - hx, xpad - cnt / 2].min, [xp + hx, xpad + cnt / 2].max
+      y1 = [yp - hy, ypad - cnt / 2 - r['M1_c1']].min
+      y2 = [yp + hy, ypad + cnt / 2 + r['M1_c1']].max
+      need = c.snap_up(r['M1_d'] / (y2 - y1))
+      grow == :left ? x1 = [x1, x2 - need].min : x2 = [x2, x1 + need].max
+      c.m1(x1, y1, x2, y2)
+      c.pin(name, xp, yp)
+    end
+    gate_to = ->(k, y) { c.poly(xs[k] - g, ntop + r['Gat_c'], xs[k] + g, y) }
+    # dyn: n columns 4 and 16 and p column 12 meet on T2; inverter pad as in domino()
+    xi = c.snap_up(xs[19] + kl / 2 + r['Gat_b'] + e)
+    c.gate_contact(xi, t2, :v)
+    c.m1_path([xs[4], t2], [xi, t2])
+    [4, 16].each { |k| c.m1_path([xs[k], n_in], [xs[k], t2]) }
+    [12, 18].each { |k| c.m1_path([xs[k], p_in], [xs[k], t2]) }
+    # keeper gate and Y as in domino()
+    xk = after[18]
+    yk = c.snap_up([t3, t2 + e + r['Gat_b'] + e].max)
+    c.gate_contact(xk, yk, :v)
+    c.poly(xs[19] - kl / 2, yk, xs[19] + kl / 2, pbot - r['Gat_c'])
+    c.m1_path([xs[22], yk], [xk, yk])
+    c.pin_near('Y', xs[22], t2, :right)
+    # CLK: pad on the shared gate 11 on T1 (no riser beside it there), a poly bar on T1 to gate 9
+    c.gate_contact(xs[11], t1)
+    c.poly(xs[9] - g, t1 - g, xs[11] + g, t1 + g)
+    gate_to.call(9, t1)
+    pin_box.call('CLK', site_x(6), t1, xs[11], t1, :left)
+    # SN: the inverter column 0 on T3 to the pad of gate 7
+    c.gate_contact(xs[7], t3, :v)
+    gate_to.call(7, t3)
+    c.m1_path([xs[0], t3], [xs[7], t3])
+    # A0: pad M1.b right of the n dyn column 4; A1: Gat.b right of gate 13
+    xa0 = after[4]
+    c.gate_contact(xa0, ya, :v)
+    gate_to.call(5, ya)
+    pin_box.call('A0', site_x(3), t1, xa0, ya, :right)
+    xa1 = before[15]
+    c.gate_contact(xa1, ya, :v)
+    gate_to.call(15, ya)
+    pin_box.call('A1', site_x(7), t1, xa1, ya, :right)
+    # S: pad on the inverter gate M1.b right of the SN column, pin on the second site; pad on gate 13
+    # M1.b right of the p dyn column on T3; Metal2 from the pin up to T3 and across
+    xs1 = after[0]
+    c.gate_contact(xs1, t1, :v) # on T1, clear of the inverter's NMOS contacts (M1.b)
+    pin_box.call('S', site_x(1), t1, xs1, t1, :right)
+    xs13 = after[12]
+    c.gate_contact(xs13, t3, :v)
+    gate_to.call(13, t3)
+    xv = xs[14]
+    c.m1_path([xs13, t3], [xv, t3])
+    c.via1(xv, t3)
+    c.via1(site_x(1), t1)
+    w2 = R['Mn_a'] / 2
+    c.rect('Metal2', site_x(1) - w2, t1, site_x(1) + w2, t3 + w2)
+    c.m2_h(site_x(1) - w2, xv, t3)
+    xs
+  end
+end

@@ -25,7 +25,7 @@ def test_deck_finds_the_dynamic_nodes(qa_results):
     """One precharged node in each precharged TSPC cell and in each domino gate; none in static cells."""
     count = {n: int(r["summary"].split(": ")[1].split()[0]) for n, r in qa_results.items()}
     for n in ("tspc_dffp_1", "tspc_dffn_1", "tspc_dffr_1", "tspc_div2_1", "tspc_nlatch_pc_1",
-              "tspc_platch_pc_1", "dom_buf_1", "dom_and2_1", "dom_and3_1", "dom_or2_1"):
+              "tspc_platch_pc_1", "dom_buf_1", "dom_and2_1", "dom_and3_1", "dom_or2_1", "dom_mux2_1"):
         assert count[n] == 1, n
     for n in ("inv_1", "buf_2", "clkbuf_8", "tspc_nlatch_1", "tiehi", "decap_4"):
         assert count[n] == 0, n

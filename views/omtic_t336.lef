@@ -615,6 +615,112 @@ MACRO dom_buf_1
   END
 END dom_buf_1
 
+MACRO dom_mux2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN dom_mux2_1 0 0 ;
+  SIZE 7.2 BY 3.36 ;
+  SYMMETRY X Y ;
+  SITE t336_site ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.55 0.89 1.85 1.195 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.495 0.89 4.06 1.195 ;
+    END
+  END A1
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.91 0.905 3.225 1.195 ;
+    END
+  END CLK
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.53 0.905 0.845 0.945 ;
+        RECT 0.53 0.945 0.865 1.155 ;
+        RECT 0.53 1.155 0.845 1.195 ;
+    END
+  END S
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.12 1.82 5.28 1.87 ;
+        RECT 5.12 1.87 6.48 2.03 ;
+        RECT 5.12 2.03 5.28 2.08 ;
+        RECT 6.32 0.46 6.48 1.325 ;
+        RECT 6.32 1.325 6.585 1.615 ;
+        RECT 6.32 1.615 6.48 1.87 ;
+        RECT 6.32 2.03 6.48 2.96 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.18 7.2 3.54 ;
+        RECT 0.7 2.36 0.86 3.18 ;
+        RECT 2.74 2.36 2.9 3.18 ;
+        RECT 5.81 2.36 5.97 3.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.18 7.2 0.18 ;
+        RECT 0.7 0.18 0.86 0.72 ;
+        RECT 2.74 0.18 2.9 0.72 ;
+        RECT 5.81 0.18 5.97 0.72 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.19 0.46 0.35 1.81 ;
+      RECT 0.19 1.81 2.135 1.97 ;
+      RECT 0.19 1.97 0.35 2.96 ;
+      RECT 1.21 0.37 1.37 1.39 ;
+      RECT 1.21 1.39 6.11 1.55 ;
+      RECT 1.975 1.76 2.135 1.81 ;
+      RECT 1.975 1.97 2.135 2.02 ;
+      RECT 3.25 1.55 3.41 2.99 ;
+      RECT 3.59 1.76 3.75 1.785 ;
+      RECT 3.59 1.785 3.985 1.995 ;
+      RECT 3.59 1.995 3.75 2.02 ;
+      RECT 4.27 0.37 4.43 1.39 ;
+      RECT 4.78 1.55 4.94 2.99 ;
+      RECT 5.95 1.34 6.11 1.39 ;
+      RECT 5.95 1.55 6.11 1.6 ;
+    LAYER Via1 ;
+      RECT 0.625 0.955 0.815 1.145 ;
+      RECT 3.745 1.795 3.935 1.985 ;
+    LAYER Metal2 ;
+      RECT 0.575 0.95 0.865 1.15 ;
+      RECT 0.62 1.15 0.82 1.79 ;
+      RECT 0.62 1.79 3.985 1.99 ;
+  END
+END dom_mux2_1
+
 MACRO dom_or2_1
   CLASS CORE ;
   ORIGIN 0 0 ;

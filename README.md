@@ -48,7 +48,7 @@ klayout -zz -r macros/build.rb -rd template=build/t336/template.json -rd cells=c
 |---|---|
 | inv, buf, clkbuf | inv_1/2/4, buf_2/4, clkbuf_1/2/4/8 (Wp/Wn ~2.2, balanced edges) |
 | tie, phys | tiehi, tielo, tap (CORE WELLTAP), fill_1/2/4, decap_4 (L = 1 um gate caps) |
-| domino | dom_buf_1, dom_and2_1, dom_and3_1, dom_or2_1 (footed, keeper of length 0.65 um, `macros/domino.rb`) |
+| domino | dom_buf_1, dom_and2_1, dom_and3_1, dom_or2_1, dom_mux2_1 (footed, keeper of length 0.65 um, `macros/domino.rb`; the mux takes S to its branch on a Metal2 strap) |
 | tspc | tspc_dffp_1, tspc_dffn_1, tspc_dffr_1 (async active-low RESET_B, release while CLK is low), tspc_div2_1, tspc_nlatch_pc_1, tspc_platch_pc_1, tspc_nlatch_1, tspc_platch_1 |
 
 The TSPC cells share one layout generator, `macros/tspc.rb` (the Yuan-Svensson flip-flop of
