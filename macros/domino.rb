@@ -43,18 +43,8 @@ module Omtic
     n_in = T['nmos']['y0'] + r['Cnt_c']
     p_in = T['pmos']['y1'] - r['Cnt_c']
     ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
-    hx = r['V1_a'] / 2 + r['V1_c']
-    hy = r['V1_a'] / 2 + r['V1_c1']
-    # one Metal1 box over pad and pin landing, lengthened away from the dyn wire on T2 to M1.d
-    pin_box = lambda do |name, xp, yp, xpad, ypad|
-      x1, x2 = [xp - hx, xpad - cnt / 2].min, [xp + hx, xpad + cnt / 2].max
-      y1 = [yp - hy, ypad - cnt / 2 - r['M1_c1']].min
-      y2 = [yp + hy, ypad + cnt / 2 + r['M1_c1']].max
-      need = c.snap_up(r['M1_d'] / (x2 - x1))
-      yp > t2 ? y2 = [y2, y1 + need].max : y1 = [y1, y2 - need].min
-      c.m1(x1, y1, x2, y2)
-      c.pin(name, xp, yp)
-    end
+    # pin boxes grow away from the dyn wire on T2
+    pin_box = ->(name, xp, yp, xpad, ypad) { c.pin_box(name, xp, yp, xpad, ypad, yp > t2 ? :up : :down) }
     if or2
       # CLK: pad M1.b right of the p dyn column on T3, a poly bar to the second foot
       xc = c.snap_up(xs[2] + cnt + r['M1_b'])
@@ -136,19 +126,6 @@ module Omtic
     ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
     after = ->(i) { c.snap_up(xs[i] + cnt + r['M1_b']) }
     before = ->(i) { c.snap_up(xs[i - 2] + g + r['Gat_b'] + e) }
-    hx = r['V1_a'] / 2 + r['V1_c']
-    hy = r['V1_a'] / 2 + r['V1_c1']
-    # one Metal1 box over pad and pin landing, widened to M1.d towards grow (:left / :right): the
-    # band above is dyn's and the contacts below are too near to lengthen it
-    pin_box = lambda do |name, xp, yp, xpad, ypad, grow|
-      x1, x2 = [xp - hx, xpad - cnt / 2].min, [xp + hx, xpad + cnt / 2].max
-      y1 = [yp - hy, ypad - cnt / 2 - r['M1_c1']].min
-      y2 = [yp + hy, ypad + cnt / 2 + r['M1_c1']].max
-      need = c.snap_up(r['M1_d'] / (y2 - y1))
-      grow == :left ? x1 = [x1, x2 - need].min : x2 = [x2, x1 + need].max
-      c.m1(x1, y1, x2, y2)
-      c.pin(name, xp, yp)
-    end
     gate_to = ->(k, y) { c.poly(xs[k] - g, ntop + r['Gat_c'], xs[k] + g, y) }
     # dyn: n columns 4 and 16 and p column 12 meet on T2; inverter pad as in domino()
     xi = c.snap_up(xs[19] + kl / 2 + r['Gat_b'] + e)
@@ -167,7 +144,7 @@ module Omtic
     c.gate_contact(xs[11], t1)
     c.poly(xs[9] - g, t1 - g, xs[11] + g, t1 + g)
     gate_to.call(9, t1)
-    pin_box.call('CLK', site_x(6), t1, xs[11], t1, :left)
+    c.pin_box('CLK', site_x(6), t1, xs[11], t1, :left) # pins grown sideways: dyn's band above
     # SN: the inverter column 0 on T3 to the pad of gate 7
     c.gate_contact(xs[7], t3, :v)
     gate_to.call(7, t3)
@@ -176,16 +153,16 @@ module Omtic
     xa0 = after[4]
     c.gate_contact(xa0, ya, :v)
     gate_to.call(5, ya)
-    pin_box.call('A0', site_x(3), t1, xa0, ya, :right)
+    c.pin_box('A0', site_x(3), t1, xa0, ya, :right)
     xa1 = before[15]
     c.gate_contact(xa1, ya, :v)
     gate_to.call(15, ya)
-    pin_box.call('A1', site_x(7), t1, xa1, ya, :right)
+    c.pin_box('A1', site_x(7), t1, xa1, ya, :right)
     # S: pad on the inverter gate M1.b right of the SN column, pin on the second site; pad on gate 13
     # M1.b right of the p dyn column on T3; Metal2 from the pin up to T3 and across
     xs1 = after[0]
     c.gate_contact(xs1, t1, :v) # on T1, clear of the inverter's NMOS contacts (M1.b)
-    pin_box.call('S', site_x(1), t1, xs1, t1, :right)
+    c.pin_box('S', site_x(1), t1, xs1, t1, :right)
     xs13 = after[12]
     c.gate_contact(xs13, t3, :v)
     gate_to.call(13, t3)

@@ -271,6 +271,24 @@ module Omtic
       @pins[name] = [x, y]
     end
 
+    # A pin whose landing at (xp, yp) and gate pad at (xpad, ypad, Metal1 endcaps along y) are one
+    # Metal1 box, grown towards grow (:up, :down, :left, :right) until it meets M1.d
+    def pin_box(name, xp, yp, xpad, ypad, grow)
+      hx = R['V1_a'] / 2 + R['V1_c']
+      hy = R['V1_a'] / 2 + R['V1_c1']
+      x1, x2 = [xp - hx, xpad - CNT / 2].min, [xp + hx, xpad + CNT / 2].max
+      y1, y2 = [yp - hy, ypad - CNT / 2 - R['M1_c1']].min, [yp + hy, ypad + CNT / 2 + R['M1_c1']].max
+      if %i[up down].include?(grow)
+        need = snap_up(R['M1_d'] / (x2 - x1))
+        grow == :up ? y2 = [y2, y1 + need].max : y1 = [y1, y2 - need].min
+      else
+        need = snap_up(R['M1_d'] / (y2 - y1))
+        grow == :left ? x1 = [x1, x2 - need].min : x2 = [x2, x1 + need].max
+      end
+      m1(x1, y1, x2, y2)
+      pin(name, xp, yp)
+    end
+
     # Pin at the site centre nearest to column x (or the nearest at or right of it), joined to it
     # along track y
     def pin_near(name, x, y, side = :nearest)

@@ -228,16 +228,7 @@ module Omtic
     c.m1_path([xcp, ycp], [xcp, fy[t1]])
     c.pin('CLK', xcp, ycp)
     # D: one Metal1 box over pad and pin landing, lengthened away from the n1 wire to M1.d
-    xdp = site_x(2)
-    ydp = neg ? t1 : t3
-    hx = R['V1_a'] / 2 + R['V1_c']
-    hy = R['V1_a'] / 2 + R['V1_c1']
-    x1, x2 = [xd - cnt / 2, xdp - hx].min, [xd + cnt / 2, xdp + hx].max
-    y1, y2 = [ydp - hy, fy[yd] - cnt / 2 - r['M1_c1']].min, [ydp + hy, fy[yd] + cnt / 2 + r['M1_c1']].max
-    need = c.snap_up(r['M1_d'] / (x2 - x1))
-    neg ? y1 = [y1, y2 - need].min : y2 = [y2, y1 + need].max
-    c.m1(x1, y1, x2, y2)
-    c.pin('D', xdp, ydp)
+    c.pin_box('D', site_x(2), neg ? t1 : t3, xd, fy[yd], neg ? :down : :up)
     xs
   end
 end
