@@ -34,15 +34,10 @@ module Omtic
     kp = s1.size + 1          # keeper's p dyn column
     kk = kp + 1               # keeper gate
     ki = kp + 3               # inverter gate
-    ntop = T['nmos']['y0'] + wn
-    pbot = T['pmos']['y1'] - wp
+    ntop, pbot, t1, t2, t3, n_in, p_in, ya = c.band(wn, wp).to_a
     g = r['Gat_a'] / 2
     e = c.pad_size / 2
     cnt = r['Cnt_a']
-    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
-    n_in = T['nmos']['y0'] + r['Cnt_c']
-    p_in = T['pmos']['y1'] - r['Cnt_c']
-    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
     # pin boxes grow away from the dyn wire on T2
     pin_box = ->(name, xp, yp, xpad, ypad) { c.pin_box(name, xp, yp, xpad, ypad, yp > t2 ? :up : :down) }
     if or2
@@ -115,15 +110,10 @@ module Omtic
       [:g, nil, nil], [:sd, nil, 'dyn'], [:g, nil, wi[1], { l: kl }],         # 17-19 keeper
       [:sd, vss, vdd], [:g, *wi], [:sd, 'Y', 'Y']                             # 20-22 inverter
     ])
-    ntop = T['nmos']['y0'] + wn
-    pbot = T['pmos']['y1'] - wp
+    ntop, pbot, t1, t2, t3, n_in, p_in, ya = c.band(wn, wp).to_a
     g = r['Gat_a'] / 2
     e = c.pad_size / 2
     cnt = r['Cnt_a']
-    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
-    n_in = T['nmos']['y0'] + r['Cnt_c']
-    p_in = T['pmos']['y1'] - r['Cnt_c']
-    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
     after = ->(i) { c.snap_up(xs[i] + cnt + r['M1_b']) }
     before = ->(i) { c.snap_up(xs[i - 2] + g + r['Gat_b'] + e) }
     gate_to = ->(k, y) { c.poly(xs[k] - g, ntop + r['Gat_c'], xs[k] + g, y) }

@@ -152,6 +152,17 @@ module Omtic
     def m2_h(x1, x2, y, w = R['Mn_a']) = rect('Metal2', [x1, x2].min, y - w / 2, [x1, x2].max, y + w / 2)
 
     def pad_size = CNT + 2 * R['Cnt_d']
+
+    Band = Struct.new(:ntop, :pbot, :t1, :t2, :t3, :n_in, :p_in, :ya)
+
+    # The band between NMOS actives of width wn and PMOS actives of width wp: its edges, its three
+    # Metal1 tracks, points inside the NMOS / PMOS contacts, and the lowest pad centre above the
+    # NMOS (Cnt.e)
+    def band(wn, wp)
+      ntop = T['nmos']['y0'] + wn
+      Band.new(ntop, T['pmos']['y1'] - wp, *[2, 3, 4].map { |j| track_y(j) },
+               T['nmos']['y0'] + R['Cnt_c'], T['pmos']['y1'] - R['Cnt_c'], snap_up(ntop + R['Cnt_e'] + CNT / 2))
+    end
     def track_y(j) = Omtic.track_y(j)
 
     # Gate contact at (x, y) joined to the gate(s) up to gate_x by a poly bar as tall as the

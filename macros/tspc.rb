@@ -58,15 +58,11 @@ module Omtic
     qi = slots.size - 2 # the inverter gate
     skip = stages == 3 ? 0 : 4 # slots of stage 1
     xs = Array.new(skip) + c.mos_row(FIRST_COL, slots.drop(skip))
-    ntop = T['nmos']['y0'] + wn
-    pbot = T['pmos']['y1'] - wp
+    ntop, pbot, t1, t2, t3, n_in, p_in, ya = c.band(wn, wp).to_a
     fy = ->(y) { neg ? ntop + pbot - y : y } # positive-edge y -> this edge's y
-    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
     g = r['Gat_a'] / 2
     e = c.pad_size / 2
     cnt = r['Cnt_a']
-    n_in = T['nmos']['y0'] + r['Cnt_c'] # inside the NMOS / PMOS contacts
-    p_in = T['pmos']['y1'] - r['Cnt_c']
     main_in, other_in = neg ? [p_in, n_in] : [n_in, p_in]
     poly_v = ->(x, y1, y2) { c.poly(x - g, fy[y1], x + g, fy[y2]) }
     path = ->(*pts) { c.m1_path(*pts.map { |x, y| [x, y == :main_in ? main_in : y == :other_in ? other_in : fy[y]] }) }
@@ -79,7 +75,6 @@ module Omtic
     # a: other column 0 and main column 2 meet on T1; the pad of gate 7 sits M1.b left of column 8,
     # as near the main devices as Cnt.e allows (clear of the CLK pad of gate 5 by Gat.b)
     xa = xs[8] - cnt - r['M1_b']
-    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2)
     c.gate_contact(xa, fy[ya], :v)
     c.poly(xa - e, fy[ya - e], xs[7] + g, fy[ya + e])
     # CLK: pad on gate 5, poly bar on T2 to the main-side gate 11 (and Metal1 on T2 to the pad of
@@ -184,18 +179,13 @@ module Omtic
       gt[1, nil],     # 7 CLK: stage-2 clocked device
       sd['Q', nil]    # 8
     ])
-    ntop = T['nmos']['y0'] + wn
-    pbot = T['pmos']['y1'] - wp
+    ntop, pbot, t1, t2, t3, n_in, p_in, ya = c.band(wn, wp).to_a # ya: pads near the main devices
     fy = ->(y) { neg ? ntop + pbot - y : y }
     g = r['Gat_a'] / 2
     e = c.pad_size / 2
     cnt = r['Cnt_a']
-    t1, t2, t3 = [2, 3, 4].map { |j| c.track_y(j) }
-    n_in = T['nmos']['y0'] + r['Cnt_c']
-    p_in = T['pmos']['y1'] - r['Cnt_c']
     main_in, other_in = neg ? [p_in, n_in] : [n_in, p_in]
     path = ->(*pts) { c.m1_path(*pts.map { |x, y| [x, y == :main_in ? main_in : y == :other_in ? other_in : fy[y]] }) }
-    ya = c.snap_up(ntop + r['Cnt_e'] + cnt / 2) # pads as near the main devices as Cnt.e allows
     # CLK: pads on gates 1 (M1.b right of column 0) and 7 (Gat.b right of gate 5), joined on T1
     xc1 = c.snap_up(xs[0] + cnt + r['M1_b'])
     xc7 = c.snap_up(xs[5] + g + r['Gat_b'] + e)
