@@ -2,7 +2,7 @@
 PY ?= python3
 TEMPLATE ?= t336
 
-.PHONY: install cells test slope energy lib block clean
+.PHONY: install cells test slope energy lib block die clean
 
 # Python packages from PyPI (klayout, numpy, scipy, matplotlib, jinja2, liberty-parser, pytest, pyyaml)
 # and the project itself. The EDA tools (klayout, magic, netgen, ngspice, openroad, iverilog) and the
@@ -42,6 +42,13 @@ lib: install
 block: install
 	@t0=$$(date +%s); omtic block --template $(TEMPLATE); rc=$$?; \
 	echo "stage block: $$(( $$(date +%s) - t0 )) s"; exit $$rc
+
+# the shuttle die (die/die.yml): structures, sg13g2_io pads, seal ring and the routed block (built first);
+# build/t336/die/die.gds, kit DRC of the whole die, LVS of each structure, connectivity; rewrites die/REPORT.md
+# and die/floorplan.png
+die: block
+	@t0=$$(date +%s); omtic die --template $(TEMPLATE); rc=$$?; \
+	echo "stage die: $$(( $$(date +%s) - t0 )) s"; exit $$rc
 
 test: install
 	@t0=$$(date +%s); $(PY) -m pytest -v --durations=0 tests; rc=$$?; \

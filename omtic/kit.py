@@ -67,11 +67,14 @@ def fresh(run_dir: Path):
     run_dir.mkdir(parents=True)
 
 
-def drc(gds: Path, top: str, run_dir: Path, mode: str = "deep") -> dict:
-    """Kit DRC without density (the cell-level check), extra rules on. Returns items per rule."""
+def drc(gds: Path, top: str, run_dir: Path, mode: str = "deep", mp: int = 1) -> dict:
+    """Kit DRC without density (the cell-level check), extra rules on. Returns items per rule.
+    mp > 1: the runner's own split, one process per rule table and one for the extra-rules deck.
+    Its pool logs a crashed worker and merges the reports of the others, so every deck's log must
+    say it completed, or the run is a failure, never a pass."""
     fresh(run_dir)
     cmd = [python(), str(klayout_tech() / "drc" / "run_drc.py"), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density", f"--run_mode={mode}"]
+           f"--run_dir={run_dir}", "--no_density", f"--run_mode={mode}", f"--mp={mp}", f"--density_thr={mp}"]
     res = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "drc.log").write_text(res.stdout + res.stderr)
     reports = list(run_dir.glob(f"*{top}*full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
@@ -80,6 +83,11 @@ def drc(gds: Path, top: str, run_dir: Path, mode: str = "deep") -> dict:
     counts = count_lyrdb(reports[0])
     if res.returncode not in (0, 1) or (res.returncode == 1 and not counts):
         raise OmticError(f"kit DRC failed on {top} (exit {res.returncode}); see {run_dir}/drc.log")
+    decks = [p for p in run_dir.glob(f"{gds.stem}_{top}_*.log")]
+    unfinished = [p.name for p in decks if "completed in" not in p.read_text().rstrip().rsplit("\n", 1)[-1]]
+    if not any("maximal" in p.name for p in decks) or unfinished or "exception" in res.stdout + res.stderr:
+        raise OmticError(f"kit DRC of {top} did not finish every deck ({', '.join(unfinished) or 'no extra-rules log'}); "
+                         f"see {run_dir}/drc.log")
     return counts
 
 

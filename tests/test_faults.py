@@ -1,7 +1,8 @@
 """Damaged copies built in build/test/faults/: each check must catch its fault."""
 import klayout.db as db
+import pytest
 
-from omtic import kit, lef, verify
+from omtic import ROOT, OmticError, kit, lef, verify
 
 from conftest import OUT
 
@@ -82,3 +83,11 @@ def test_divider_feedback_cut_fails_lvs(tpl, lib, gds):
 def test_flipflop_d_clk_swapped_fails_lvs(tpl, lib, gds):
     bad = damaged(gds, "tspc_dffp_1", d_clk_swapped)
     assert verify.lvs(tpl, bad, [lib["tspc_dffp_1"]], lib, OUT / "faults" / "lvs_dclk") == {"tspc_dffp_1": False}
+
+
+def test_drc_with_a_crashed_deck_is_no_pass(monkeypatch, tmp_path):
+    """The kit runner's parallel pool merges the reports of the decks that finished and exits 0:
+    a deck that died must make the run fail, not read as zero errors."""
+    monkeypatch.setattr(kit, "klayout_tech", lambda: ROOT / "tests" / "cases" / "crashed_drc")
+    with pytest.raises(OmticError, match="did not finish every deck"):
+        kit.drc(tmp_path / "x.gds", "x", tmp_path / "run", mp=2)

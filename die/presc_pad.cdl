@@ -1,0 +1,13 @@
+* presc_pad: TSPC prescaler clocked straight from the input pad (no buffer): 8 tspc_div2_1 in a
+* chain (Q of each clocks the next), the last Q through buf_4 to OUT: f(OUT) = f(CLK) / 256.
+.SUBCKT presc_pad CLK OUT VDD VSS
+X0 q0 CLK VDD VSS tspc_div2_1
+X1 q1 q0 VDD VSS tspc_div2_1
+X2 q2 q1 VDD VSS tspc_div2_1
+X3 q3 q2 VDD VSS tspc_div2_1
+X4 q4 q3 VDD VSS tspc_div2_1
+X5 q5 q4 VDD VSS tspc_div2_1
+X6 q6 q5 VDD VSS tspc_div2_1
+X7 q7 q6 VDD VSS tspc_div2_1
+XB OUT q7 VDD VSS buf_4
+.ENDS

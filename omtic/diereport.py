@@ -1,0 +1,149 @@
+"""die/REPORT.md and die/floorplan.png of `omtic die`, from the build's manifest and the checks."""
+import os
+from pathlib import Path
+
+from .die import PAD_CELLS
+
+
+def floorplan(manifest, path: Path):
+    """A small floorplan picture from the manifest: pads, core, structures."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import Rectangle
+    w, h = manifest["size"]
+    fig, ax = plt.subplots(figsize=(6, 6), dpi=100)
+    ax.add_patch(Rectangle((0, 0), w, h, fill=False, lw=1))
+    x1, y1, x2, y2 = manifest["core"]
+    ax.add_patch(Rectangle((x1, y1), x2 - x1, y2 - y1, fill=False, lw=0.5, ls="--"))
+    colors = {"In": "tab:blue", "Out": "tab:green", "Analog": "tab:red"}
+    for p in manifest["pads"]:
+        a, b, c, d = p["box"]
+        kind = next(k for k, v in PAD_CELLS.items() if v == p["cell"])
+        ax.add_patch(Rectangle((a, b), c - a, d - b, color=colors.get(kind, "grey"), alpha=0.5))
+        ax.text((a + c) / 2, (b + d) / 2, p["name"], fontsize=4, ha="center", va="center",
+                rotation=90 if p["side"] in ("south", "north") else 0)
+    for n, s in manifest["structures"].items():
+        a, b, c, d = s["box"]
+        ax.add_patch(Rectangle((a, b), c - a, d - b, color="black", alpha=0.6))
+        ax.text(a, d + 8, n, fontsize=6)
+    ax.set_xlim(0, w)
+    ax.set_ylim(0, h)
+    ax.set_aspect("equal")
+    ax.set_title(f"{manifest['top']}: {w / 1000:g} x {h / 1000:g} mm (red: own supply pad, blue: in, green: out)",
+                 fontsize=7)
+    ax.tick_params(labelsize=6)
+    tmp = path.with_name(f".{path.name}.tmp.png")
+    fig.savefig(tmp)
+    plt.close(fig)
+    os.replace(tmp, path)
+
+
+def report(cfg, manifest, res, times) -> str:
+    w, h = manifest["size"]
+    x1, y1, x2, y2 = manifest["core"]
+    lines = [f"# {manifest['top']}: the omtic shuttle die", "",
+             f"Written by `omtic die` from die/die.yml ({times['total']:.0f} s on {times['cores']} cores); the GDS "
+             f"is build/<template>/die/die.gds (not committed).", "",
+             "![floorplan](floorplan.png)", "",
+             "## Die and area budget", "",
+             f"Die {w:g} x {h:g} um (assumption: one 1.5 x 1.5 mm tile of the IHP SG13G2 MPW shuttle). Pad frame "
+             f"as the ORFS ihp-sg13g2 platform: seal-ring zone {cfg['die']['seal']} um, bond pads "
+             f"{cfg['die']['bondpad']} um (kit bondpad.py) joined to the IO cells by a metal exit strip (kit Pad.fR, "
+             f"Pad.d1R), IO cells 180 um deep, kit seal ring (sealring.py).", "",
+             "| part | area (um2) | of the die |", "|---|---|---|"]
+    die_a = w * h
+    core_a = (x2 - x1) * (y2 - y1)
+    lines.append(f"| die | {die_a:.0f} | 100 % |")
+    lines.append(f"| core inside the pad ring | {core_a:.0f} | {100 * core_a / die_a:.1f} % |")
+    used = 0
+    for n, s in manifest["structures"].items():
+        a, b, c, d = s["box"]
+        used += (c - a) * (d - b)
+        lines.append(f"| {n} ({c - a:.1f} x {d - b:.1f} um) | {(c - a) * (d - b):.0f} | "
+                     f"{100 * (c - a) * (d - b) / die_a:.2f} % |")
+    lines += [f"| all structures | {used:.0f} | {100 * used / die_a:.2f} % ({100 * used / core_a:.1f} % of the core) |",
+              "", "## Structures", "",
+              f"Each structure is rows of our cells abutted by their prBoundary (every second row flipped to "
+              f"share its rail), tap cells in columns common to all rows at most {manifest['tap_gap']:g} um apart "
+              f"(the tap pitch of views/omtic_t336_tapcell.tcl), the rest of each gap filled with fill cells; "
+              f"supply straps on Metal2 beside the rows. Its nets are routed by omtic/dierows.py: Metal2 stubs "
+              f"from the pins to free Metal3 tracks, one Metal4 trunk a net, ports (Via4) above or below the "
+              f"rows. The die routes (omtic/dieroute.py) are {cfg['die']['route_width']} um wide: Metal5 "
+              f"horizontal, TopMetal1 vertical, via stacks at the pads.", "",
+              "| structure | what | cells | supply pad | signal pads |", "|---|---|---|---|---|"]
+    pads_of = {}
+    for p in manifest["pads"]:
+        if p["feed"] != "ring":
+            pads_of.setdefault(p["feed"].split(".")[0], []).append(p)
+    what = {"prescaler": lambda s: (f"{s['stages']} tspc_div2_1 in a chain, stage 0 clocked "
+                                    + ("straight from the input pad" if s["clock"] == "pad" else
+                                       f"by {cfg['bank']['buffer']} loaded by the switchable bank")),
+            "shiftreg": lambda s: f"{s['bits']} tspc_dffp_1 in a chain, clocked by {cfg['bank']['buffer']} "
+                                  f"loaded by its own copy of the switchable bank (one register for all four "
+                                  f"fanouts, not one per fanout)",
+            "ring": lambda s: f"{s['cell']} (cells/ring), EN and DIV on pads",
+            "libarray": lambda s: "every row cell of the library, inputs held low by a tielo a row",
+            "block": lambda s: "the routed 8-bit counter block (ORFS)"}
+    for n, spec in cfg["structures"].items():
+        cells = manifest["structures"].get(n, {}).get("cells", {})
+        ps = pads_of.get(n, [])
+        sup = ", ".join(p["name"] for p in ps if p["feed"].endswith(".VDD"))
+        sig = ", ".join(f"{p['name']} ({p['feed'].split('.')[1]})" for p in ps if not p["feed"].endswith(".VDD"))
+        cnt = ", ".join(f"{k} x{v}" for k, v in sorted(cells.items()) if k not in ("tap", "fill_1", "fill_2", "fill_4"))
+        lines.append(f"| {n} | {what[spec['kind']](spec)} | {cnt or '-'} | {sup} | {sig} |")
+    groups = cfg["bank"]["groups"]
+    lines += ["", "### The switchable load bank", "",
+              f"One unit = {manifest['unit']} {cfg['load_unit']['cell']} inputs (die.yml load_unit, measured by "
+              f"`omtic slope`: views/omtic_t336_slope_tspc_div2_1.md section 3). Unit 0 is always on the clock; units 1-"
+              f"{sum(groups)} each hang on it behind a die_loadsw (die/cells/die_loadsw: transmission gate Wn 0.5 / "
+              f"Wp 0.75 um, and an NMOS that holds the unit at VSS while it is off, so no input floats). "
+              f"Select pad SEL<g> switches group g ({', '.join(str(g) for g in groups)} units) through its own "
+              f"inv_1 for SELB: fanout = 1 + " + " + ".join(f"{g} SEL{i}" for i, g in enumerate(groups))
+              + f" = 1, 4, 8, 16 for the thermometer settings (SEL0, SEL1, SEL2) = 000, 100, 110, 111 (the other "
+              f"codes give intermediate fanouts). The off switches add their drain junctions to the clock net.", "",
+              "## Pads", "", "Counter-clockwise from the south-west corner; each structure has its own supply "
+              "pad (sg13g2_IOPadAnalog: the pad itself reaches the core, its current is the structure's alone); "
+              "ground is the pad ring's vss, reached by a Metal4 tap into the ring's vss bus beside each structure.",
+              "", "| side | # | pad | IO cell | feeds |", "|---|---|---|---|---|"]
+    k = {}
+    for p in manifest["pads"]:
+        k[p["side"]] = k.get(p["side"], 0) + 1
+        feed = p["feed"] if p["feed"] != "ring" else "pad ring supply"
+        lines.append(f"| {p['side']} | {k[p['side']]} | {p['name']} | {p['cell']} | {feed} |")
+    lines += ["", "## Checks", ""]
+    d = res["drc"]
+    if d is None:
+        lines.append("- DRC: not run (--no-drc).")
+    else:
+        bad = ", ".join(f"{r}: {n}" for r, n in sorted(d["counts"].items())) or "none"
+        lines.append(f"- Kit DRC (run_drc.py --no_density, deep, extra rules on) of the whole die: violations: {bad} "
+                     f"({d['seconds']} s{', second attempt after a KLayout crash' if d['attempts'] > 1 else ''}).")
+    lines.append("- Kit LVS (run_lvs.py) of each structure against its hand-written netlist (die/<structure>.cdl "
+                 "with die_bank.cdl, die_unit.cdl and the cells' CDL): " +
+                 ", ".join(f"{n} {'PASS' if ok else 'FAIL'} ({t} s)" for n, ok, t in res["lvs"]) + "." +
+                 (" The routed block is checked by `omtic block` (kit LVS against block/omtic_block.v); here "
+                  "its pins and supplies are in the connectivity check."
+                  if any(cfg["structures"][n]["kind"] == "block" for n in manifest["structures"]) else ""))
+    c = res["conn"]
+    lines.append(f"- Connectivity of the whole die (KLayout LayoutToNetlist, omtic/dieconn.py): {c['probes']} probes "
+                 f"on {c['nets']} nets, {len(c['problems'])} problems" +
+                 (": " + "; ".join(c["problems"][:10]) if c["problems"] else "") +
+                 f" ({c['seconds']} s). Every supply pad reaches contacts only inside its structure and its pad.")
+    f = res.get("fault")
+    if f:
+        lines.append(f"- Planted fault: the clock trunk of {f['struct']}'s load bank cut in a copy of the die: "
+                     + ("found: " + "; ".join(f["found"]) if f["found"] else "NOT FOUND") + ".")
+    lines += ["", "Global density over the die (the kit's density rules, not checked here: the shuttle's filler "
+              "scripts fill the empty core):", "", "| layer | density | kit min | kit max |", "|---|---|---|---|"]
+    for name, pct, lo, hi in res["density"]:
+        lines.append(f"| {name} | {pct:.2f} % | {lo:g} % | {'' if hi is None else f'{hi:g} %'} |")
+    lines += ["", "## Notes", "",
+              "- Inputs (clocks, selects, enables, D) come from sg13g2_IOPadIn, whose core-side buffer runs on the "
+              "ring's VDD; outputs drive sg13g2_IOPadOut4mA, whose input stage runs on it too. A structure "
+              "supplied below the ring's VDD (the slope measurement at 1.0 or 0.8 V) sees its inputs overdriven "
+              "and drives the output pad with its own, lower high level.",
+              "- presc_pad takes the input pad's p2c straight on the first divider's CLK: its edge is the pad "
+              "buffer's, not the tester's; presc_bank and shiftreg slow their edge on chip with the bank.",
+              "- The ring oscillators' fast tap OSC has no pad; their divided outputs DIV have."]
+    return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ make cells     # installs what is missing, then: omtic cells --template t336
 make test      # installs, then runs the test suite (what CI runs, via .ci/run)
 ```
 
-Needs `PDK_ROOT` (holding `ihp-sg13g2`) and `PYTHON_EXE` (the Python that runs the kit's
+Needs `PDK_ROOT` (holding `ihp-sg13g2`), `FLOW_HOME` (OpenROAD-flow-scripts' flow/, for the block) and `PYTHON_EXE` (the Python that runs the kit's
 `run_drc.py`/`run_lvs.py`), klayout, magic, ngspice and iverilog on PATH. Python packages come from PyPI through
 `make install` (`pip install -e .`): klayout, numpy, scipy, matplotlib, jinja2, liberty-parser,
 pyyaml, pytest.
@@ -69,6 +69,10 @@ Icarus ignores timing checks and warns; the CLK->Q paths are always there.
 | `omtic qa [CELL...]` | dynamic-node QA deck; with no cell named, write its report |
 | `omtic retention [CELL...]` | measure and write `<cell>.retention.yml` for dynamic nodes without keeper (about 2 min) |
 | `omtic slope [CELL] --corner --vdd --trise` | clock-slope limit of a TSPC divider after extraction (`make slope`: the full sweep into views/) |
+| `omtic energy [CELL...] --corner --vdd` | energy per cycle and delay after extraction beside the nearest kit cell (`make energy`: views/omtic_t336_energy.md) |
+| `omtic lib [CELL...] --corner --tables` | Liberty of every row cell (`make lib`: views/omtic_t336_{typ,slow,typ_ci}.lib, then `omtic datasheet`: views/datasheets/) |
+| `omtic block` | block/omtic_block.v placed and routed by ORFS on our cells, STA, kit DRC/LVS, gate-level simulation (`make block`: block/REPORT.md) |
+| `omtic die [--no-drc]` | the shuttle die of die/die.yml, checked (`make die`, which builds the block first: die/REPORT.md) |
 
 ## Verification (`make test`)
 
@@ -136,3 +140,25 @@ VDD / (dV/dt at VDD/2), failure = the divider does not toggle exactly once per c
   is read with every corner re-run at the first corner's temperature (slow@27C), both shown.
 - Writes build/t336/slope/<cell>/ (slope.md, CSVs, PNGs); `make slope` runs the full sweep and
   rewrites views/omtic_t336_slope_<cell>.md and views/omtic_t336_slope_limits.csv.
+
+## The die (`omtic die`, die/die.yml, die/REPORT.md)
+
+A 1.5 x 1.5 mm tile (the shuttle size assumed in die/die.yml): the kit's sg13g2_io ring (corners,
+fillers, IO cells, bond pads from the kit's bondpad.py) and seal ring (sealring.py), and seven
+structures built from our cells in tap-closed rows, each on its own supply pad (sg13g2_IOPadAnalog),
+ground common through the ring's vss: two 8-stage tspc_div2_1 prescalers (clock straight from an
+input pad; clock through clkbuf_1 with a switchable dummy-load bank of fanout 1/4/8/16, the unit
+measured by `omtic slope` and checked against its view), a 64-stage tspc_dffp_1 shift register
+behind its own bank, ro_inv_31, ro_domino_31, an array of every row cell, and the routed block.
+Their nets are routed by omtic/dierows.py (Metal2-Metal4 inside a structure) and omtic/dieroute.py
+(Metal5/TopMetal1 to the pads). The hand-written netlists are die/*.cdl; the bank switch is a
+die-only cell, die/cells/die_loadsw.
+
+Checks (`make test`, tests/test_die.py, and `omtic die`): kit DRC of the whole die
+(`--no_density`, deep, split over the cores with the runner's `--mp`; a deck whose worker died
+fails the run, see tests/cases/crashed_drc), kit LVS of each structure against its netlist, a
+connectivity check on the die's extracted netlist (every pin, rail, pad and ground tap on its own
+net; each supply pad reaches devices only in its structure), planted faults (bank clock trunk cut,
+two supplies bridged, a structure box that misses its devices). Density is reported, not filled.
+The whole-die DRC is the long part: almost all of it is the kit's pad ring (3.2 M contacts);
+about 11.5 min on 2 cores.
