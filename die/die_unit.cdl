@@ -1,5 +1,5 @@
 * die_unit: one dummy-load unit of the clock-load bank: 7 inv_1 inputs on A (load_unit in die.yml,
-* measured by omtic slope: views/omtic_t336_slope.md section 3). Outputs open.
+* measured by omtic slope: views/omtic_t336_slope_tspc_div2_1.md section 3). Outputs open.
 .SUBCKT die_unit A VDD VSS
 X0 y0 A VDD VSS inv_1
 X1 y1 A VDD VSS inv_1

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
-from . import BUILD, ROOT, OmticError, cells as cellmod, dierows, kit, pads, template
+from . import BUILD, ROOT, OmticError, cells as cellmod, diebank, dierows, kit, pads, template
 from .dierows import L, Builder
 
 DIE = ROOT / "die"
@@ -564,13 +564,15 @@ def run_checks(tpl, cfg, manifest, out: Path, do_drc=True) -> dict:
             found = dieconn.check(manifest, cut)["problems"]
             res["fault"] = {"struct": bank, "found": [p for p in found if f"{bank}/ck" in p]}
         res["density"] = density(gds, manifest["top"])
+        res["bank"] = diebank.measure(tpl, cfg, manifest, out / "bank", SLOPE_VIEW)
         res["drc"] = fut_drc.result() if fut_drc else None
     return res
 
 
 def passed(res) -> bool:
     return (all(ok for _, ok, _ in res["lvs"]) and not res["conn"]["problems"]
-            and bool(res.get("fault", {}).get("found")) and (res["drc"] is None or not res["drc"]["counts"]))
+            and bool(res.get("fault", {}).get("found")) and (res["drc"] is None or not res["drc"]["counts"])
+            and diebank.sane(res["bank"]))
 
 
 def cmd(args):
@@ -587,6 +589,9 @@ def cmd(args):
     for n, ok, t in res["lvs"]:
         print(f"LVS {n:12s} {'PASS' if ok else 'FAIL'} ({t} s)")
     print(f"connectivity: {len(res['conn']['problems'])} problems " + "; ".join(res["conn"]["problems"][:5]))
+    for r in res["bank"]["rows"]:
+        print(f"bank {r['sel']} ({r['units']:2d} units): clock edge {r['trise_mid'] * 1e9:.2f} ns at VDD/2, "
+              f"{r['t1090'] * 1e9:.2f} ns 10-90/0.8, {'divides' if r['divides'] else 'FAILS'}")
     if res.get("fault"):
         print(f"planted fault (bank clock trunk cut): {'found' if res['fault']['found'] else 'NOT FOUND'}")
     if res["drc"] is not None:

@@ -138,6 +138,7 @@ def report(cfg, manifest, res, times) -> str:
               "scripts fill the empty core):", "", "| layer | density | kit min | kit max |", "|---|---|---|---|"]
     for name, pct, lo, hi in res["density"]:
         lines.append(f"| {name} | {pct:.2f} % | {lo:g} % | {'' if hi is None else f'{hi:g} %'} |")
+    lines += bank_section(res["bank"])
     lines += ["", "## Notes", "",
               "- Inputs (clocks, selects, enables, D) come from sg13g2_IOPadIn, whose core-side buffer runs on the "
               "ring's VDD; outputs drive sg13g2_IOPadOut4mA, whose input stage runs on it too. A structure "
@@ -147,3 +148,24 @@ def report(cfg, manifest, res, times) -> str:
               "buffer's, not the tester's; presc_bank and shiftreg slow their edge on chip with the bank.",
               "- The ring oscillators' fast tap OSC has no pad; their divided outputs DIV have."]
     return "\n".join(lines) + "\n"
+
+
+def bank_section(b) -> list:
+    lines = ["", "## The load bank after extraction", "",
+             f"{b['struct']} cut from the die (its clock net ck and first divider output q0 labelled), extracted by "
+             f"Magic with C and R (wires, switches, loads), clock from an ideal 50 ps source, {b['corner']} "
+             f"{b['vdd']:g} V, each thermometer select code (omtic/diebank.py). Edge at the dividers' clock as in "
+             "`omtic slope`: VDD / slope at VDD/2, and 10-90 % / 0.8; 'divides': the first divider toggles exactly "
+             f"once a cycle. Beside it the ideal bank of views/omtic_t336_slope_tspc_div2_1.md ({b['buffer']} with "
+             "the units straight on its output, no switches, no wires).", "",
+             "| SEL0.. | units | die edge at VDD/2 (ns) | die 10-90/0.8 (ns) | die divides | ideal at VDD/2 (ns) "
+             "| ideal 10-90/0.8 (ns) | ideal divides |", "|---|---|---|---|---|---|---|---|"]
+    for r in b["rows"]:
+        i = r["ideal"]
+        ideal = f"{i[0]:.2f} | {i[1]:.2f} | {'yes' if i[2] else 'no'}" if i else "- | - | -"
+        lines.append(f"| {r['sel']} | {r['units']} | {r['trise_mid'] * 1e9:.2f} | {r['t1090'] * 1e9:.2f} | "
+                     f"{'yes' if r['divides'] else 'no'} | {ideal} |")
+    return lines + ["", "The off switches' junctions and the bank's wires load the clock at every code, and the "
+                    "switched units hang behind the transmission gates' resistance: the die's edge has another "
+                    "shape than the ideal bank's (compare both measures), so a select code is not the slope "
+                    "view's fanout of the same number."]

@@ -48,11 +48,26 @@ def as_subckt(raw: str, cell) -> str:
                       *inner, ".ends", ""])
 
 
-def extract(tpl: Template, gds: Path, cells: list, run_dir: Path, jobs: int = 0) -> dict:
-    """Extract every cell; returns {cell: path of its subcircuit}."""
+def run_magic(gds: Path, top: str, d: Path, rc: Path) -> Path:
+    """Flatten top and extract it with C and R (extract.tcl) in folder d; returns the raw netlist."""
     magic = shutil.which("magic")
     if not magic:
         raise OmticError("magic is not on PATH")
+    gds, d, rc = gds.resolve(), d.resolve(), rc.resolve()   # Magic runs in d
+    (d / "ext").mkdir(parents=True)
+    raw = d / f"{top}_rc.spice"
+    script = d / "extract.tcl"
+    script.write_text(f"set gds {gds}\nset top {top}\nset ext {d / 'ext'}\nset out {raw}\nsource {TCL}\n")
+    res = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                         cwd=d, capture_output=True, text=True, timeout=600)
+    (d / "magic.log").write_text(res.stdout + res.stderr)
+    if not raw.is_file():
+        raise OmticError(f"{top}: Magic wrote no netlist (see {d}/magic.log)")
+    return raw
+
+
+def extract(tpl: Template, gds: Path, cells: list, run_dir: Path, jobs: int = 0) -> dict:
+    """Extract every cell; returns {cell: path of its subcircuit}."""
     kit.fresh(run_dir)
     ly = db.Layout()
     ly.read(str(gds))
@@ -62,18 +77,8 @@ def extract(tpl: Template, gds: Path, cells: list, run_dir: Path, jobs: int = 0)
 
     def one(c):
         d = run_dir / c.name
-        (d / "ext").mkdir(parents=True)
-        raw = d / f"row_{c.name}_rc.spice"
-        script = d / "extract.tcl"
-        script.write_text(f"set gds {rows}\nset top row_{c.name}\nset ext {d / 'ext'}\nset out {raw}\n"
-                          f"source {TCL}\n")
-        res = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                             cwd=d, capture_output=True, text=True, timeout=300)
-        (d / "magic.log").write_text(res.stdout + res.stderr)
-        if not raw.is_file():
-            raise OmticError(f"{c.name}: Magic wrote no netlist (see {d}/magic.log)")
         out = d / f"{c.name}.spice"
-        out.write_text(as_subckt(raw.read_text(), c))
+        out.write_text(as_subckt(run_magic(rows, f"row_{c.name}", d, rc).read_text(), c))
         return c.name, out
 
     with ThreadPoolExecutor(jobs or cores()) as pool:

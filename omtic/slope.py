@@ -267,13 +267,8 @@ def clkbuf(ctx: Context, buffer: str, pins: int, limit_tr: float, bank_connected
     seconds = spice.run(deck, d)
     w = spice.read_wrdata(d / "out.txt", ["clk", "q"])
     ok, counts = divides(w, ctx.vdd, CYCLES_BUF)
-    t, v, vdd = w["time"], w["clk"], ctx.vdd
-    slopes = spice.slope_at(t, v, vdd / 2, True)
-    t10, t90 = spice.crossings(t, v, 0.1 * vdd, True), spice.crossings(t, v, 0.9 * vdd, True)
-    ramps = [t90[t90 > a][0] - a for a in t10 if np.any(t90 > a)]
-    return {"buffer": buffer, "pins": pins, "passed": ok, "seconds": seconds,
-            "trise_mid": float(vdd / np.median(slopes)) if len(slopes) else float("nan"),
-            "t1090_0100": float(np.median(ramps) / 0.8) if ramps else float("nan")}
+    mid, ramp = spice.rising_edge(w["time"], w["clk"], ctx.vdd)
+    return {"buffer": buffer, "pins": pins, "passed": ok, "seconds": seconds, "trise_mid": mid, "t1090_0100": ramp}
 
 
 def reach(xs: list, ys: list, target: float) -> float:

@@ -71,6 +71,16 @@ def slope_at(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.nda
     return (v[i + 1] - v[i]) / (t[i + 1] - t[i])
 
 
+def rising_edge(t: np.ndarray, v: np.ndarray, vdd: float) -> tuple:
+    """Median rising edge as Larsson-Svensson measure it, VDD / (dV/dt at VDD/2), and its 10-90 %
+    time / 0.8 (a 0-100 % figure); nan where v makes no such edge."""
+    slopes = slope_at(t, v, vdd / 2, True)
+    t10, t90 = crossings(t, v, 0.1 * vdd, True), crossings(t, v, 0.9 * vdd, True)
+    ramps = [t90[t90 > a][0] - a for a in t10 if np.any(t90 > a)]
+    return (float(vdd / np.median(slopes)) if len(slopes) else float("nan"),
+            float(np.median(ramps) / 0.8) if ramps else float("nan"))
+
+
 def number(text: str) -> float:
     """A SPICE number: 20p, 2n, 1.5u, 1e-9."""
     m = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkFPNUMK]?)\s*[sSvV]?\s*", text)

@@ -129,12 +129,6 @@ def test_supply_check_sees_devices_outside(manifest):
     assert any(p.startswith("supply VDD_P of presc_pad reaches devices outside") for p in problems), problems
 
 
-def test_die_drc_clean(drc_run):
-    res = drc_run.result()
-    print(f"die DRC {res['seconds']} s, attempts {res['attempts']}")
-    assert res["counts"] == {}
-
-
 def test_density_figures(manifest):
     rows = die.density(die.Path(manifest["gds"]), manifest["top"])
     assert [r[0] for r in rows][:3] == ["Activ", "GatPoly", "Metal1"]
@@ -170,3 +164,32 @@ def test_unit_must_match_the_slope_view(monkeypatch, cfg):
 
 def test_manifest_written(manifest):
     assert json.loads((OUT / "die.json").read_text())["top"] == manifest["top"]
+
+
+@pytest.fixture(scope="module")
+def bank(manifest, tpl, cfg):
+    return die.diebank.measure(tpl, cfg, manifest, OUT / "bank", die.SLOPE_VIEW)
+
+
+def test_bank_selects_slow_the_extracted_clock(bank):
+    """The extracted die bank: every select step slows the clock edge (the switches act) and at
+    fanout 1 the first divider divides."""
+    for r in bank["rows"]:
+        print(r["sel"], r["units"], f"{r['trise_mid'] * 1e9:.2f} ns", f"{r['t1090'] * 1e9:.2f} ns", r["divides"])
+    assert [r["units"] for r in bank["rows"]] == [1, 4, 8, 16]
+    assert all(r["ideal"] for r in bank["rows"]), "the slope view's clock-buffer rows were not found"
+    assert die.diebank.sane(bank)
+
+
+def test_bank_sanity_sees_a_dead_switch(bank):
+    """The same rows with the last select doing nothing (its edge equal to the one before) fail."""
+    rows = [dict(r) for r in bank["rows"]]
+    rows[-1].update(trise_mid=rows[-2]["trise_mid"], t1090=rows[-2]["t1090"])
+    assert not die.diebank.sane(dict(bank, rows=rows))
+
+
+def test_die_drc_clean(drc_run):
+    """Last in the module: the whole-die DRC has run beside every other die test."""
+    res = drc_run.result()
+    print(f"die DRC {res['seconds']} s, attempts {res['attempts']}")
+    assert res["counts"] == {}

@@ -10,7 +10,7 @@ die:
   route_width: 4        # die routes: Metal5 horizontal, TopMetal1 vertical
 
 # One dummy-load unit = this many inputs of this cell on the clock: measured by `omtic slope`
-# (views/omtic_t336_slope.md, section 3 "Clock buffers and the dummy-load bank": clkbuf_1 then fails
+# (views/omtic_t336_slope_tspc_div2_1.md, section 3 "Clock buffers and the dummy-load bank": clkbuf_1 then fails
 # near fanout 8 at typ 1.2 V). The build stops if that view states another unit (re-measured):
 # then change it here and in die/die_unit.cdl.
 load_unit: {inputs: 7, cell: inv_1}

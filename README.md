@@ -159,6 +159,9 @@ Checks (`make test`, tests/test_die.py, and `omtic die`): kit DRC of the whole d
 fails the run, see tests/cases/crashed_drc), kit LVS of each structure against its netlist, a
 connectivity check on the die's extracted netlist (every pin, rail, pad and ground tap on its own
 net; each supply pad reaches devices only in its structure), planted faults (bank clock trunk cut,
-two supplies bridged, a structure box that misses its devices). Density is reported, not filled.
+two supplies bridged, a structure box that misses its devices), and the load bank after extraction
+(omtic/diebank.py: the bank's prescaler cut from the die, Magic C+R, every select code at typ 1.2 V:
+the clock edge as `omtic slope` measures it and whether the first divider divides, beside the ideal
+bank of the slope view; each select step must slow the edge). Density is reported, not filled.
 The whole-die DRC is the long part: almost all of it is the kit's pad ring (3.2 M contacts);
 about 11.5 min on 2 cores.

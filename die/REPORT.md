@@ -1,6 +1,6 @@
 # omtic_die: the omtic shuttle die
 
-Written by `omtic die` from die/die.yml (567 s on 8 cores); the GDS is build/<template>/die/die.gds (not committed).
+Written by `omtic die` from die/die.yml (651 s on 8 cores); the GDS is build/<template>/die/die.gds (not committed).
 
 ![floorplan](floorplan.png)
 
@@ -37,7 +37,7 @@ Each structure is rows of our cells abutted by their prBoundary (every second ro
 
 ### The switchable load bank
 
-One unit = 7 inv_1 inputs (die.yml load_unit, measured by `omtic slope`: views/omtic_t336_slope.md section 3). Unit 0 is always on the clock; units 1-15 each hang on it behind a die_loadsw (die/cells/die_loadsw: transmission gate Wn 0.5 / Wp 0.75 um, and an NMOS that holds the unit at VSS while it is off, so no input floats). Select pad SEL<g> switches group g (3, 4, 8 units) through its own inv_1 for SELB: fanout = 1 + 3 SEL0 + 4 SEL1 + 8 SEL2 = 1, 4, 8, 16 for the thermometer settings (SEL0, SEL1, SEL2) = 000, 100, 110, 111 (the other codes give intermediate fanouts). The off switches add their drain junctions to the clock net.
+One unit = 7 inv_1 inputs (die.yml load_unit, measured by `omtic slope`: views/omtic_t336_slope_tspc_div2_1.md section 3). Unit 0 is always on the clock; units 1-15 each hang on it behind a die_loadsw (die/cells/die_loadsw: transmission gate Wn 0.5 / Wp 0.75 um, and an NMOS that holds the unit at VSS while it is off, so no input floats). Select pad SEL<g> switches group g (3, 4, 8 units) through its own inv_1 for SELB: fanout = 1 + 3 SEL0 + 4 SEL1 + 8 SEL2 = 1, 4, 8, 16 for the thermometer settings (SEL0, SEL1, SEL2) = 000, 100, 110, 111 (the other codes give intermediate fanouts). The off switches add their drain junctions to the clock net.
 
 ## Pads
 
@@ -81,9 +81,9 @@ Counter-clockwise from the south-west corner; each structure has its own supply 
 
 ## Checks
 
-- Kit DRC (run_drc.py --no_density, deep, extra rules on) of the whole die: violations: none (561 s).
-- Kit LVS (run_lvs.py) of each structure against its hand-written netlist (die/<structure>.cdl with die_bank.cdl, die_unit.cdl and the cells' CDL): presc_pad PASS (3.0 s), presc_bank PASS (3.2 s), shiftreg PASS (3.5 s), ro_inv PASS (3.0 s), ro_domino PASS (3.1 s), libarray PASS (3.1 s). The routed block is checked by `omtic block` (kit LVS against block/omtic_block.v); here its pins and supplies are in the connectivity check.
-- Connectivity of the whole die (KLayout LayoutToNetlist, omtic/dieconn.py): 723 probes on 156 nets, 0 problems (5.6 s). Every supply pad reaches contacts only inside its structure and its pad.
+- Kit DRC (run_drc.py --no_density, deep, extra rules on) of the whole die: violations: none (641 s).
+- Kit LVS (run_lvs.py) of each structure against its hand-written netlist (die/<structure>.cdl with die_bank.cdl, die_unit.cdl and the cells' CDL): presc_pad PASS (10.5 s), presc_bank PASS (14.6 s), shiftreg PASS (16.4 s), ro_inv PASS (11.8 s), ro_domino PASS (14.9 s), libarray PASS (13.2 s). The routed block is checked by `omtic block` (kit LVS against block/omtic_block.v); here its pins and supplies are in the connectivity check.
+- Connectivity of the whole die (KLayout LayoutToNetlist, omtic/dieconn.py): 723 probes on 156 nets, 0 problems (13.7 s). Every supply pad reaches contacts only inside its structure and its pad.
 - Planted fault: the clock trunk of presc_bank's load bank cut in a copy of the die: found: open: presc_bank/ck is split into 6 nets.
 
 Global density over the die (the kit's density rules, not checked here: the shuttle's filler scripts fill the empty core):
@@ -99,6 +99,17 @@ Global density over the die (the kit's density rules, not checked here: the shut
 | Metal5 | 31.28 % | 35 % | 60 % |
 | TopMetal1 | 30.93 % | 25 % | 70 % |
 | TopMetal2 | 27.48 % | 25 % | 70 % |
+
+## The load bank after extraction
+
+presc_bank cut from the die (its clock net ck and first divider output q0 labelled), extracted by Magic with C and R (wires, switches, loads), clock from an ideal 50 ps source, typ 1.2 V, each thermometer select code (omtic/diebank.py). Edge at the dividers' clock as in `omtic slope`: VDD / slope at VDD/2, and 10-90 % / 0.8; 'divides': the first divider toggles exactly once a cycle. Beside it the ideal bank of views/omtic_t336_slope_tspc_div2_1.md (clkbuf_1 with the units straight on its output, no switches, no wires).
+
+| SEL0.. | units | die edge at VDD/2 (ns) | die 10-90/0.8 (ns) | die divides | ideal at VDD/2 (ns) | ideal 10-90/0.8 (ns) | ideal divides |
+|---|---|---|---|---|---|---|---|
+| 000 | 1 | 0.94 | 1.01 | yes | 0.22 | 0.26 | yes |
+| 100 | 4 | 1.20 | 1.76 | yes | 0.92 | 0.83 | yes |
+| 110 | 8 | 1.54 | 2.64 | yes | 3.21 | 1.59 | yes |
+| 111 | 16 | 2.70 | 4.35 | no | 11.09 | 3.12 | no |
 
 ## Notes
 
