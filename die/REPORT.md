@@ -1,6 +1,6 @@
 # omtic_die: the omtic shuttle die
 
-Written by `omtic die` from die/die.yml (651 s on 8 cores); the GDS is build/<template>/die/die.gds (not committed).
+Written by `omtic die` from die/die.yml (699 s on 6 cores); the GDS is build/<template>/die/die.gds (not committed).
 
 ![floorplan](floorplan.png)
 
@@ -81,9 +81,9 @@ Counter-clockwise from the south-west corner; each structure has its own supply 
 
 ## Checks
 
-- Kit DRC (run_drc.py --no_density, deep, extra rules on) of the whole die: violations: none (641 s).
-- Kit LVS (run_lvs.py) of each structure against its hand-written netlist (die/<structure>.cdl with die_bank.cdl, die_unit.cdl and the cells' CDL): presc_pad PASS (10.5 s), presc_bank PASS (14.6 s), shiftreg PASS (16.4 s), ro_inv PASS (11.8 s), ro_domino PASS (14.9 s), libarray PASS (13.2 s). The routed block is checked by `omtic block` (kit LVS against block/omtic_block.v); here its pins and supplies are in the connectivity check.
-- Connectivity of the whole die (KLayout LayoutToNetlist, omtic/dieconn.py): 723 probes on 156 nets, 0 problems (13.7 s). Every supply pad reaches contacts only inside its structure and its pad.
+- Kit DRC (run_drc.py --no_density, deep, extra rules on) of the whole die: violations: none (686 s).
+- Kit LVS (run_lvs.py) of each structure against its hand-written netlist (die/<structure>.cdl with die_bank.cdl, die_unit.cdl and the cells' CDL): presc_pad PASS (13.9 s), presc_bank PASS (19.2 s), shiftreg PASS (24.1 s), ro_inv PASS (20.8 s), ro_domino PASS (18.7 s), libarray PASS (18.4 s). The routed block is checked by `omtic block` (kit LVS against block/omtic_block.v); here its pins and supplies are in the connectivity check.
+- Connectivity of the whole die (KLayout LayoutToNetlist, omtic/dieconn.py): 723 probes on 156 nets, 0 problems (16.3 s). Every supply pad reaches contacts only inside its structure and its pad.
 - Planted fault: the clock trunk of presc_bank's load bank cut in a copy of the die: found: open: presc_bank/ck is split into 6 nets.
 
 Global density over the die (the kit's density rules, not checked here: the shuttle's filler scripts fill the empty core):
@@ -106,10 +106,12 @@ presc_bank cut from the die (its clock net ck and first divider output q0 labell
 
 | SEL0.. | units | die edge at VDD/2 (ns) | die 10-90/0.8 (ns) | die divides | ideal at VDD/2 (ns) | ideal 10-90/0.8 (ns) | ideal divides |
 |---|---|---|---|---|---|---|---|
-| 000 | 1 | 0.94 | 1.01 | yes | 0.22 | 0.26 | yes |
+| 000 | 1 | 0.96 | 1.01 | yes | 0.22 | 0.26 | yes |
 | 100 | 4 | 1.20 | 1.76 | yes | 0.92 | 0.83 | yes |
 | 110 | 8 | 1.54 | 2.64 | yes | 3.21 | 1.59 | yes |
-| 111 | 16 | 2.70 | 4.35 | no | 11.09 | 3.12 | no |
+| 111 | 16 | 2.69 | 4.35 | no | 11.09 | 3.12 | no |
+
+The off switches' junctions and the bank's wires load the clock at every code, and the switched units hang behind the transmission gates' resistance: the die's edge has another shape than the ideal bank's (compare both measures), so a select code is not the slope view's fanout of the same number.
 
 ## Notes
 
