@@ -602,7 +602,8 @@ def cmd(args):
         views.write({"REPORT.md": diereport.report(cfg, manifest, res, times)}, DIE)
         print("wrote die/REPORT.md, die/floorplan.png")
     ok = passed(res)
-    print(f"{'PASS' if ok else 'FAIL'} in {times['total']:.0f} s")
+    skipped = " WITHOUT the kit DRC (--no-drc): not a die check" if res["drc"] is None else ""
+    print(f"{'PASS' if ok else 'FAIL'}{skipped} in {times['total']:.0f} s")
     return 0 if ok else 1
 
 
