@@ -203,11 +203,7 @@ def ring(ly, tpl, pins, cfg, name, spec, unit) -> dierows.Structure:
     """A ring-oscillator structure cell placed as it is: EN in, DIV out (OSC left inside)."""
     b = builder(ly, tpl, pins, name)
     b.place("ro", spec["cell"])
-    c = ly.cell(spec["cell"])
-    h = b.h
-    nrails = round(c.bbox_per_layer(ly.find_layer(*L["prBoundary"])).height() / h)
-    ys = [k * h for k in range(nrails + 1)]
-    b.supplies(rails=([y for k, y in enumerate(ys) if k % 2 == 0], [y for k, y in enumerate(ys) if k % 2 == 1]))
+    b.supplies()
     b.net("EN", [b.pin("ro", "EN")], port=side(spec))
     b.net("DIV", [b.pin("ro", "DIV")], port=side(spec))
     return b.finish()
@@ -407,7 +403,6 @@ def assemble(tpl, cfg, out: Path) -> dict:
         x, y = cfg["structures"][name]["at"]
         t = db.Trans(round(x / dbu) - s.rows_box.left, round(y / dbu) - s.rows_box.bottom)
         top.insert(db.CellInstArray(s.cell.cell_index(), t))
-        box = s.cell.bbox().transformed(t)
         placed[name] = (s, t)
         for p in s.ports.values():
             c = (t * db.Point(p.x, p.y)).to_dtype(dbu)

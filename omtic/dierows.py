@@ -159,6 +159,7 @@ class Builder:
         b = c.bbox_per_layer(self.li("prBoundary")).transformed(t)
         self.s.rows_box = b
         self.width = b.right
+        self.nrows = round(b.height() / self.h)
 
     def span(self, a, b):
         """[a, b] grown by a via's metal and to at least Mn.d's length, centred."""
@@ -176,13 +177,12 @@ class Builder:
         return t * p
 
     # ---- supplies -----------------------------------------------------------------------------
-    def supplies(self, rails=None, vdd="VDD", vss="VSS"):
+    def supplies(self, vdd="VDD", vss="VSS"):
         """Metal2 straps left of the rows, VDD at x = -2.5 um, VSS at -5 um; every rail reaches its
-        strap on Metal1 (Via1 pair). rails: (vss ys, vdd ys) when not the row grid. VDD leaves as a
-        port at the top, VSS at the bottom (Via2-Via4 stack under the die's Metal5)."""
-        if rails is None:
-            ys = [k * self.h for k in range(self.nrows + 1)]
-            rails = ([y for k, y in enumerate(ys) if k % 2 == 0], [y for k, y in enumerate(ys) if k % 2 == 1])
+        strap on Metal1 (Via1 pair). VDD leaves as a port at the top, VSS at the bottom (Via2-Via4
+        stack under the die's Metal5)."""
+        ys = [k * self.h for k in range(self.nrows + 1)]
+        rails = ([y for k, y in enumerate(ys) if k % 2 == 0], [y for k, y in enumerate(ys) if k % 2 == 1])
         for net, xs, ys, side in ((vdd, -2500, rails[1], "top"), (vss, -5000, rails[0], "bottom")):
             for y in ys:
                 self.add("Metal1", box(xs - STRAP_W // 2, y - self.rail, 0, y + self.rail))

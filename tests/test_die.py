@@ -84,8 +84,13 @@ def test_lvs_structure(manifest, layout, lib, name):
     assert die.lvs_structure(layout, name, lib, OUT / "lvs" / name)
 
 
-def test_lvs_fails_on_the_cut_bank(manifest, lib):
-    cut = dieconn.cut_trunk(manifest, "presc_bank", "ck", OUT / "fault" / "cut.gds")
+@pytest.fixture(scope="module")
+def cut(manifest):
+    """A copy of the die with presc_bank's bank clock trunk removed."""
+    return dieconn.cut_trunk(manifest, "presc_bank", "ck", OUT / "fault" / "cut.gds")
+
+
+def test_lvs_fails_on_the_cut_bank(cut, lib):
     ly = db.Layout()
     ly.read(str(cut))
     assert not die.lvs_structure(ly, "presc_bank", lib, OUT / "lvs_cut")
@@ -97,8 +102,7 @@ def test_connectivity_clean(manifest):
     assert res["problems"] == []
 
 
-def test_planted_fault_bank_disconnected(manifest):
-    cut = dieconn.cut_trunk(manifest, "presc_bank", "ck", OUT / "fault" / "cut.gds")
+def test_planted_fault_bank_disconnected(manifest, cut):
     problems = dieconn.check(manifest, cut)["problems"]
     assert any(p.startswith("open: presc_bank/ck") for p in problems), problems
 
